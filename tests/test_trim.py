@@ -1,0 +1,283 @@
+# Trim procedure tests
+
+import cmath
+import inspect
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bilrot.trim import Record, TrimError, capacitance, code_for_ratio, pick_code  # noqa: E402
+from bilrot.weights import TABLE  # noqa: E402
+
+MISSES = ROOT / "tests" / "cases" / "trim_listed_misses.txt"
+GAIN = 2.5
+DB3 = math.sqrt(2.0)
+
+
+# Equation-level die
+def response(omega_rc_nom, phase_code, trim_code=8, amplifier_deg=180.0):
+    x = omega_rc_nom * capacitance(trim_code)
+    i_path = 1.0 / (2.0 + 1j * x)
+    q_path = 1j * x / (2.0 + 1j * x)
+    k2, k1 = TABLE[phase_code]
+    return GAIN * cmath.exp(1j * math.radians(amplifier_deg)) * (k2 * i_path + k1 * q_path) / 15.0
+
+
+def die(omega_rc_nom, trim_code=8, amplifier_deg=180.0, recorded_trim=None):
+    records = []
+    for code in (0, 8):
+        h = response(omega_rc_nom, code, trim_code, amplifier_deg)
+        applied = trim_code if recorded_trim is None else recorded_trim
+        records.append(Record(code, applied, abs(h), math.degrees(cmath.phase(h))))
+    return records
+
+
+def omega_rc_for(position):
+    """omega R C_nom of a die whose ideal trim lands at this code position."""
+    return 1.0 / (0.77 + 0.038 * position)
+
+
+def scaled(records, code, factor):
+    return [Record(r.phase_code, r.trim_code, r.amplitude * factor, r.phase_deg) if r.phase_code == code else r
+            for r in records]
+
+
+def changed(records, code, **fields):
+    out = []
+    for r in records:
+        values = dict(phase_code=r.phase_code, trim_code=r.trim_code, amplitude=r.amplitude, phase_deg=r.phase_deg)
+        if r.phase_code == code:
+            values.update(fields)
+        out.append(Record(**values))
+    return out
+
+
+# Known answers
+def test_every_code_exactly():
+    for code in range(16):
+        assert pick_code(die(omega_rc_for(code))) == code
+    print("known answer: dies built for codes 0..15 pick exactly their code")
+
+
+def test_rounding_between_codes():
+    assert pick_code(die(omega_rc_for(5.4))) == 5
+    assert pick_code(die(omega_rc_for(5.6))) == 6
+    assert pick_code(die(omega_rc_for(11.45))) == 11
+    print("known answer: positions 5.4, 5.6 and 11.45 pick 5, 6 and 11")
+
+
+def test_nominal_die():
+    # omega R C_nom = 1 needs C = C_nom, between codes 6 (0.998) and 7 (1.036)
+    assert pick_code(die(1.0)) == 6
+    assert code_for_ratio(capacitance(8)) == 6
+    print("known answer: omega R C_nom = 1 picks code 6")
+
+
+def test_range_ends():
+    assert pick_code(die(omega_rc_for(0))) == 0
+    assert pick_code(die(omega_rc_for(15))) == 15
+    assert pick_code(die(omega_rc_for(-0.9))) == 0
+    assert pick_code(die(omega_rc_for(15.9))) == 15
+    print("range: codes 0 and 15 picked, within one step clamped to 0 and 15")
+
+
+def test_range_refused():
+    for position in (-1.2, 16.2, -5.0, 25.0):
+        with pytest.raises(TrimError, match="more than one step"):
+            pick_code(die(omega_rc_for(position)))
+    print("range: more than one step beyond either end refused")
+
+
+def test_record_order_and_wrap():
+    records = die(omega_rc_for(9))
+    assert pick_code(list(reversed(records))) == 9
+    turned = [Record(r.phase_code, r.trim_code, r.amplitude, r.phase_deg + 720.0) for r in records]
+    assert pick_code(turned) == 9
+    print("order: reversed records and phases 720 deg off accepted")
+
+
+def test_difference_near_minus_270_accepted():
+    # The inverting amplifier puts code 0 near +154 deg and code 8 near -116 deg
+    records = die(omega_rc_for(3))
+    code_0 = next(r for r in records if r.phase_code == 0)
+    code_8 = next(r for r in records if r.phase_code == 8)
+    raw = code_8.phase_deg - code_0.phase_deg
+    print(f"wrap: raw phase difference {raw:.1f} deg")
+    assert -280.0 < raw < -260.0
+    assert pick_code([code_0, code_8]) == 3
+
+    unwrapped = Record(8, 8, code_8.amplitude, code_8.phase_deg + 360.0)
+    assert 80.0 < unwrapped.phase_deg - code_0.phase_deg < 100.0
+    assert pick_code([code_0, unwrapped]) == 3
+
+
+def test_common_scale_is_harmless():
+    # An rms read as a peak on both records leaves the ratio and the code alone
+    records = die(omega_rc_for(12))
+    both = scaled(scaled(records, 0, DB3), 8, DB3)
+    assert pick_code(both) == 12
+    print("scale: both records 3 dB high still pick code 12")
+
+
+# Refused records
+def test_missing_record():
+    records = die(omega_rc_for(8))
+    for partial in ([records[0]], [records[1]], [], None):
+        with pytest.raises(TrimError):
+            pick_code(partial)
+    print("refused: missing record, empty list, None")
+
+
+def test_not_finite():
+    records = die(omega_rc_for(8))
+    for code in (0, 8):
+        for field in ("amplitude", "phase_deg"):
+            for bad in (math.nan, math.inf, -math.inf, None, "1.0"):
+                with pytest.raises(TrimError):
+                    pick_code(changed(records, code, **{field: bad}))
+    print("refused: NaN, infinite, None and text in amplitude or phase")
+
+
+def test_wrong_phase_code():
+    records = die(omega_rc_for(8))
+    for bad in (7, 16, 24, 1):
+        with pytest.raises(TrimError, match="phase code"):
+            pick_code(changed(records, 8, phase_code=bad))
+    with pytest.raises(TrimError, match="two records"):
+        pick_code([records[0], records[0], records[1]])
+    print("refused: phase codes 7, 16, 24, 1 and a duplicate record")
+
+
+def test_wrong_applied_trim():
+    records = die(omega_rc_for(8))
+    for bad in (7, 9, 15):
+        with pytest.raises(TrimError, match="trim code"):
+            pick_code(changed(records, 0, trim_code=bad))
+    print("refused: records taken at trim codes 7, 9 and 15")
+
+
+def test_trim_pins_left_at_zero():
+    for position in (0, 4, 8, 15):
+        with pytest.raises(TrimError, match="trim code 0"):
+            pick_code(die(omega_rc_for(position), trim_code=0))
+    print("refused: records that carry applied trim code 0")
+
+
+def test_amplitude_not_positive():
+    records = die(omega_rc_for(8))
+    for code in (0, 8):
+        for bad in (0.0, -0.3):
+            with pytest.raises(TrimError, match="above zero"):
+                pick_code(changed(records, code, amplitude=bad))
+    print("refused: zero and negative amplitudes")
+
+
+def test_amplitude_in_dbv():
+    records = die(omega_rc_for(8))
+    dbv = [Record(r.phase_code, r.trim_code, 20.0 * math.log10(r.amplitude) - 20.0, r.phase_deg) for r in records]
+    with pytest.raises(TrimError):
+        pick_code(dbv)
+    print("refused: amplitudes given in dBV")
+
+
+def test_phase_in_radians():
+    records = die(omega_rc_for(8))
+    radians = [Record(r.phase_code, r.trim_code, r.amplitude, math.radians(r.phase_deg)) for r in records]
+    with pytest.raises(TrimError, match="code 8 minus code 0"):
+        pick_code(radians)
+    print("refused: phases given in radians")
+
+
+def test_conjugate_and_swapped():
+    records = die(omega_rc_for(8))
+    conjugate = [Record(r.phase_code, r.trim_code, r.amplitude, -r.phase_deg) for r in records]
+    swapped = [Record(8 - r.phase_code, r.trim_code, r.amplitude, r.phase_deg) for r in records]
+    for bad in (conjugate, swapped):
+        with pytest.raises(TrimError, match="code 8 minus code 0"):
+            pick_code(bad)
+    print("refused: conjugated phases and swapped code labels")
+
+
+def test_code_8_read_3db_high():
+    # rms taken as peak on the code 8 record alone, over the whole trim range
+    for position in (0, 4, 8, 12, 15):
+        records = scaled(die(omega_rc_for(position)), 8, DB3)
+        with pytest.raises(TrimError, match="predicts") as caught:
+            pick_code(records)
+        print(f"refused: code 8 read 3 dB high on the code {position} die, {caught.value}")
+
+    # Low R and C die whose true ratio is 0.789, which reads 1.116 when garbled
+    records = scaled(die(0.789 / capacitance(8)), 8, DB3)
+    with pytest.raises(TrimError, match="predicts") as caught:
+        pick_code(records)
+    print(f"refused: code 8 read 3 dB high on the die with ratio 0.789, {caught.value}")
+
+
+def test_code_0_read_3db_high():
+    for position in (0, 4, 8, 12, 15):
+        with pytest.raises(TrimError) as caught:
+            pick_code(scaled(die(omega_rc_for(position)), 0, DB3))
+        print(f"refused: code 0 read 3 dB high on the code {position} die, {caught.value}")
+
+
+def test_3db_caught_when_offset_matches_amplifier():
+    # The amplifier phase must be known to the check, as phase_offset_deg
+    records = scaled(die(omega_rc_for(15), amplifier_deg=175.0), 8, DB3)
+    with pytest.raises(TrimError, match="predicts"):
+        pick_code(records, phase_offset_deg=175.0)
+    assert pick_code(die(omega_rc_for(15), amplifier_deg=175.0)) == 15
+    print("phase check: 3 dB garble caught with phase_offset_deg at the amplifier's 175 deg")
+
+
+def test_phase_check_tolerance():
+    records = die(omega_rc_for(8), amplifier_deg=185.5)
+    assert pick_code(records) == 8
+    with pytest.raises(TrimError, match="predicts"):
+        pick_code(die(omega_rc_for(8), amplifier_deg=186.5))
+    with pytest.raises(TrimError, match="predicts"):
+        pick_code(die(omega_rc_for(8), amplifier_deg=173.5))
+    assert pick_code(die(omega_rc_for(8), amplifier_deg=190.0), phase_offset_deg=190.0, tol_deg=1.0) == 8
+    print("phase check: 5.5 deg accepted, 6.5 deg refused on either side, keywords honoured")
+
+
+# Listed misses
+@pytest.mark.xfail(strict=True, reason="the pins were at 0 but the records say 8, and both records agree with each other")
+def test_miss_trim_pins_zero_recorded_as_8():
+    records = die(omega_rc_for(2), trim_code=0, recorded_trim=8)
+    print(f"miss: pins at 0 recorded as 8 picks code {code_for_ratio(records[1].amplitude / records[0].amplitude)}")
+    with pytest.raises(TrimError):
+        pick_code(records)
+
+
+@pytest.mark.xfail(strict=True, reason="a 1 dB error moves the code 0 phase check by 2.7 deg, inside the 6 deg tolerance")
+def test_miss_code_8_read_1db_high():
+    records = scaled(die(omega_rc_for(8)), 8, 10 ** (1.0 / 20.0))
+    with pytest.raises(TrimError):
+        pick_code(records)
+
+
+@pytest.mark.xfail(strict=True, reason="5 deg of amplifier lag left out of phase_offset_deg eats the 7.7 deg "
+                   "the 3 dB error gives at the code 15 end")
+def test_miss_code_8_3db_with_unmodelled_lag():
+    records = scaled(die(omega_rc_for(15), amplifier_deg=175.0), 8, DB3)
+    with pytest.raises(TrimError):
+        pick_code(records)
+
+
+def test_listed_misses_file():
+    assert MISSES.is_file(), "tests/cases/trim_listed_misses.txt is missing"
+    listed = []
+    for line in MISSES.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        case, separator, reason = line.partition(":")
+        assert separator and reason.strip(), f"unparsed line {line!r}"
+        listed.append(case.strip())
+    tests = sorted(name for name, item in globals().items() if name.startswith("test_miss_") and inspect.isfunction(item))
+    print(f"misses: {len(listed)} listed, {len(tests)} tests")
+    assert sorted(listed) == tests
