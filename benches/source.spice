@@ -1,0 +1,15 @@
+* Bilrot bench source, reference and loads
+* The driver takes its common mode from vcm without loading it, and sits cmoff away from it.
+
+.param cmoff=0 sigpk=0
+iref 0 iref dc 10u
+rref iref 0 1meg
+vsig sig 0 dc 0 ac 1 sin(0 {sigpk} 2meg)
+ecm cmbuf 0 vcm 0 1
+vcmoff cmref cmbuf dc {cmoff}
+esrcp src_p cmref sig 0 0.5
+esrcn src_n cmref sig 0 -0.5
+rsrcp src_p in_p 500
+rsrcn src_n in_n 500
+cloadp out_p 0 2p
+cloadn out_n 0 2p

@@ -1,0 +1,31 @@
+"""Input-referred noise at 2 MHz"""
+
+from bilrot import measure, sim
+
+
+def main():
+    conditions = sim.Conditions.from_environment()
+    trim = sim.trim_die(conditions)
+    codes = list(range(32))
+
+    # Run .noise at each code, referred to the differential source
+    control = sim.alter_trim(trim, conditions.vdd)
+    for code in codes:
+        control += sim.alter_code(code, conditions.vdd)
+        control += [f"noise v(out_p,out_n) vsig lin 1 {sim.FREQ:g} {sim.FREQ:g}",
+                    *sim.echo_point("noise", "inoise_spectrum[0]"),
+                    "destroy all"]
+    output = sim.run(conditions, "noise", sim.deck(conditions, "bilrot noise", sim.static_circuit(conditions.vdd), control,
+                                                   options=""))
+    densities = [row[0] * 1e9 for row in sim.points(output, "noise", len(codes))]
+    for code, density in enumerate(densities):
+        print(f"code {code:2d}: {density:6.2f} nV/rtHz", flush=True)
+
+    worst_code, worst_density = measure.worst(densities)
+    print(f"trim_code = {trim}")
+    print(f"worst_code = {worst_code}")
+    print(f"input_noise_nv = {worst_density:.3f}")
+
+
+if __name__ == "__main__":
+    main()

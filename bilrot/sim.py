@@ -1,0 +1,205 @@
+"""Bilrot testbench runs"""
+
+import cmath
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from bilrot import trim, weights
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "spice" / "bilrot_core.spice"
+CHIP = ROOT / "spice" / "bilrot_chip.spice"
+CTRL = ROOT / "build" / "ctrl" / "bilrot_ctrl.spice"
+
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+TRIM_MID = 8
+FREQ = 2e6
+
+# Phase of the path from source to output apart from the I lowpass, at code 0 on a tt die at 27 C:
+# the 500 Ohm source sides against the network's input (-14 deg) and the closed-loop lag (-11.5 deg).
+# The feedback legs cross over (out_p to sum_n), so the path does not invert. Dies whose R and C
+# move together keep the source term within 0.3 deg of this.
+AMPLIFIER_PHASE_DEG = -25.5
+
+FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                     r"no such command|unable to open|could not find|too (few|many) parameters|undefined parameter|"
+                     r"singular matrix|is not available|can't evaluate", re.I | re.M)
+POINT = re.compile(r"^POINT[ \t]+(\S+)((?:[ \t]+\S+)+)[ \t]*$", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Conditions:
+    """Where a bench runs: the sign-off corner and its sample, read from the environment."""
+
+    corner: str
+    vdd: float
+    temp: float
+    seed: str
+    folder: Path
+    header: Path
+    netlist: Path
+    extra: list = field(default_factory=list)
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        return cls(os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_SEED", ""),
+                   Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                   Path(os.environ["SIGNOFF_NETLIST"]))
+
+
+def code_levels(code, vdd):
+    """Pin voltages of the weight inputs for one phase code."""
+    i_sign, i_mag, q_sign, q_mag = weights.encode(code)
+    pins = {"i_sign": i_sign, "q_sign": q_sign}
+    for bit in range(4):
+        pins[f"i_mag_{bit}"] = (i_mag >> bit) & 1
+        pins[f"q_mag_{bit}"] = (q_mag >> bit) & 1
+    return {name: vdd * level for name, level in pins.items()}
+
+
+def trim_levels(trim, vdd):
+    if not 0 <= trim <= 15:
+        raise ValueError(f"trim code {trim} outside 0..15")
+    return {f"trim_{bit}": vdd * ((trim >> bit) & 1) for bit in range(4)}
+
+
+CODE_PINS = ["i_sign", "i_mag_3", "i_mag_2", "i_mag_1", "i_mag_0", "q_sign", "q_mag_3", "q_mag_2", "q_mag_1", "q_mag_0"]
+TRIM_PINS = ["trim_3", "trim_2", "trim_1", "trim_0"]
+
+
+def static_circuit(vdd, code=0, trim=TRIM_MID, cm_offset=0.0, signal=f"dc 0 ac 1 sin(0 0.05 {FREQ:g})"):
+    """The core between its bench source and loads, with every digital pin held by a source."""
+    levels = code_levels(code, vdd) | trim_levels(trim, vdd)
+    lines = [
+        f".include {CORE}",
+        f"vsup vdd 0 dc {vdd}",
+        "iref 0 iref dc 10u",
+        "rref iref 0 1meg",
+        f"vsig sig 0 {signal}",
+        "ecm cmbuf 0 vcm 0 1",
+        f"vcmoff cmref cmbuf dc {cm_offset}",
+        "esrcp src_p cmref sig 0 0.5",
+        "esrcn src_n cmref sig 0 -0.5",
+        "rsrcp src_p in_p 500",
+        "rsrcn src_n in_n 500",
+        "xdut in_p in_n out_p out_n vcm iref " + " ".join(TRIM_PINS) + " " + " ".join(CODE_PINS) + " vdd 0 bilrot_core",
+        "cloadp out_p 0 2p",
+        "cloadn out_n 0 2p",
+    ]
+    lines += [f"v{pin} {pin} 0 dc {levels[pin]:.4g}" for pin in TRIM_PINS + CODE_PINS]
+    return lines
+
+
+def alter_code(code, vdd):
+    return [f"alter v{pin} dc={level:.4g}" for pin, level in code_levels(code, vdd).items()]
+
+
+def alter_trim(trim, vdd):
+    return [f"alter v{pin} dc={level:.4g}" for pin, level in trim_levels(trim, vdd).items()]
+
+
+def deck(conditions, title, circuit, control, options="reltol=1e-4"):
+    """A deck on the sign-off header and netlist, with its own control block."""
+    lines = [f"* {title}", f".include {conditions.header}", f".include {conditions.netlist}", *circuit]
+    if options:
+        lines.append(f".options {options}")
+    lines += [".control", "set num_threads=1", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(conditions, name, text, minutes=20):
+    """Run one deck in the bench's folder; any ngspice error is fatal."""
+    path = conditions.folder / f"{name}.sp"
+    path.write_text(text)
+    log = conditions.folder / f"{name}.log"
+    print(f"running {name} at {conditions.corner}", flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=conditions.folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {done.returncode}, see {log}")
+    if found := FAILURE.search(output):
+        raise SimulationError(f"{name}: ngspice reported '{found[0].strip()}', see {log}")
+    if "Transient op finished" in output:
+        raise SimulationError(f"{name}: the operating point needed the transient fallback, see {log}")
+    return output
+
+
+def points(output, tag, count):
+    """The numbers of every 'POINT tag ...' line that a control block echoed."""
+    rows = [[float(word) for word in words.split()] for name, words in POINT.findall(output) if name == tag]
+    if len(rows) != count:
+        raise SimulationError(f"expected {count} '{tag}' points from ngspice, found {len(rows)}")
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise SimulationError(f"a '{tag}' point is not finite")
+    return rows
+
+
+def echo_point(tag, *expressions):
+    """Control lines that print one POINT line of real numbers."""
+    names = [f"pt{tag}{index}" for index in range(len(expressions))]
+    lines = [f"let {name} = {expression}" for name, expression in zip(names, expressions)]
+    return lines + ["echo POINT " + tag + " " + " ".join(f"$&{name}" for name in names)]
+
+
+LEG = "xdut.xopen.xrfp1"
+SWITCH = "xdut.xopen.xmfp1"
+
+def leg_probe():
+    """Control lines that print the resistance of one feedback unit leg and the Ron of its switch."""
+    body = f"@r.{LEG}.rbody[resistance] + @r.{LEG}.rhead[resistance]"
+    return ["op", *echo_point("leg", body, f"@m.{SWITCH}.msky130_fd_pr__nfet_01v8[gds]")]
+
+
+def ac_response(conditions, name, codes, trim, vdd, temp=None, cm_offset=0.0, probe_leg=False):
+    """Complex gain at 2 MHz from the source to the differential output, one per code.
+
+    With probe_leg, also the unit leg's Ron and Ru at the last code, as (responses, (ron, ru)).
+    """
+    control = []
+    if temp is not None:
+        control.append(f"option temp={temp}")
+    control.append(f"alter vsup dc={vdd}")
+    control += alter_trim(trim, vdd)
+    for code in codes:
+        control += alter_code(code, vdd)
+        control.append(f"ac lin 1 {FREQ:g} {FREQ:g}")
+        control += echo_point("ac", "real(v(out_p)-v(out_n))", "imag(v(out_p)-v(out_n))")
+        control.append("destroy all")
+    if probe_leg:
+        control += leg_probe()
+    output = run(conditions, name, deck(conditions, name, static_circuit(conditions.vdd, cm_offset=cm_offset), control))
+    responses = [complex(real, imag) for real, imag in points(output, "ac", len(codes))]
+    if not probe_leg:
+        return responses
+    (ru, gds), = points(output, "leg", 1)
+    if ru <= 0 or gds <= 0:
+        raise SimulationError(f"unit leg probe gave Ru {ru} and gds {gds}")
+    return responses, (1 / gds, ru)
+
+
+def trim_die(conditions, cm_offset=0.0):
+    """Measure codes 0 and 8 at 27 C and 1.8 V on this sample, as a tester does, and pick the trim code."""
+    h0, h8 = ac_response(conditions, "trim", [0, 8], TRIM_MID, TRIM_VDD, TRIM_TEMP, cm_offset)
+    records = [trim.Record(code, TRIM_MID, abs(h), math.degrees(cmath.phase(h))) for code, h in ((0, h0), (8, h8))]
+    code = trim.pick_code(records, phase_offset_deg=AMPLIFIER_PHASE_DEG)
+    print(f"trim: |H8|/|H0| = {abs(h8) / abs(h0):.4f}, code {code}", flush=True)
+    return code

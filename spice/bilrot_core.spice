@@ -1,0 +1,49 @@
+* Bilrot core
+
+.subckt bilrot_core_open in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
++ i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0
++ sum_p sum_n ota_inp ota_inn vdd vss
+
+* quadrature network and weight DACs
+xquad in_p in_n i_p i_n q_p q_n trim_3 trim_2 trim_1 trim_0 vdd vss bilrot_quad
+xdaci i_p i_n sum_p sum_n vcm i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 vdd vss bilrot_dac
+xdacq q_p q_n sum_p sum_n vcm q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0 vdd vss bilrot_dac
+
+* summing amplifier and bias
+xota ota_inp ota_inn out_p out_n vcm ib1 ib2 ibc vdd vss bilrot_ota
+xbias iref ib1 ib2 ibc vdd vss bilrot_bias
+
+* feedback legs, out_p to sum_n and out_n to sum_p
+* Rf is two DAC unit legs in parallel, each with an always-on switch of the DAC's size,
+* so that gain and feedback factor track Ron and the resistor corner.
+xrfp1 out_p rfp1 vss sky130_fd_pr__res_high_po w=1.41 l=96.49
+xrfp2 out_p rfp2 vss sky130_fd_pr__res_high_po w=1.41 l=96.49
+xmfp1 rfp1 vdd sum_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmfp2 rfp2 vdd sum_n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrfn1 out_n rfn1 vss sky130_fd_pr__res_high_po w=1.41 l=96.49
+xrfn2 out_n rfn2 vss sky130_fd_pr__res_high_po w=1.41 l=96.49
+xmfn1 rfn1 vdd sum_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmfn2 rfn2 vdd sum_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* estimated wire loads
+* The I and Q nets run across both DAC arrays, the summing nets from the arrays to the amplifier.
+cwip i_p vss 150f
+cwin i_n vss 150f
+cwqp q_p vss 150f
+cwqn q_n vss 150f
+cwsp sum_p vss 80f
+cwsn sum_n vss 80f
+cwop out_p vss 60f
+cwon out_n vss 60f
+cwvcm vcm vss 400f
+cwb1 ib1 vss 30f
+cwb2 ib2 vss 30f
+cwbc ibc vss 30f
+.ends bilrot_core_open
+
+.subckt bilrot_core in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
++ i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0 vdd vss
+xopen in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
++ i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0
++ sum_p sum_n sum_p sum_n vdd vss bilrot_core_open
+.ends bilrot_core
