@@ -5,6 +5,7 @@ bilrot common-mode loop gain
 .include ../spice/bilrot_ota.spice
 .include source.spice
 .include pins.spice
+.include nodeset.spice
 vsup vdd 0 dc {vdd}
 
 * the core, with the amplifier's three parts placed here so that the loop can be opened

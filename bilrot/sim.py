@@ -99,9 +99,15 @@ def static_circuit(vdd, code=0, trim=TRIM_MID, cm_offset=0.0, signal=f"dc 0 ac 1
         "xdut in_p in_n out_p out_n vcm iref " + " ".join(TRIM_PINS) + " " + " ".join(CODE_PINS) + " vdd 0 bilrot_core",
         "cloadp out_p 0 2p",
         "cloadn out_n 0 2p",
+        nodeset(vdd),
     ]
     lines += [f"v{pin} {pin} 0 dc {levels[pin]:.4g}" for pin in TRIM_PINS + CODE_PINS]
     return lines
+
+
+def nodeset(vdd):
+    """A first guess at the common mode, without which every operating point falls back to gmin and source stepping."""
+    return ".nodeset " + " ".join(f"v({node})={vdd / 3:.4g}" for node in ("vcm", "out_p", "out_n"))
 
 
 def alter_code(code, vdd):

@@ -26,7 +26,7 @@ def main():
     for code, gain in zip(codes, gains):
         control += sim.alter_code(code, conditions.vdd)
         control += [f"alter @vsig[sin] = [ 0 {OUTPUT_PEAK / gain:.6g} {sim.FREQ:g} ]",
-                    f"tran 0.5n {stop:.6g} 0 1n",
+                    f"tran 1n {stop:.6g} 0 2n",
                     f"wrdata {conditions.folder / f'hd3_{code:02d}.data'} v(out_p)-v(out_n)",
                     "destroy all"]
     circuit = sim.static_circuit(conditions.vdd)

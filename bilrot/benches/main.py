@@ -66,6 +66,7 @@ def circuit(vdd, codes, trim, cm_offset):
         + " clk rst_n load phase_4 phase_3 phase_2 phase_1 phase_0 vdd 0 bilrot_chip",
         "cloadp out_p 0 2p",
         "cloadn out_n 0 2p",
+        sim.nodeset(vdd),
     ]
     lines += [f"v{pin} {pin} 0 dc {level:.4g}" for pin, level in sim.trim_levels(trim, vdd).items()]
     return lines + logic_sources(codes, vdd)
@@ -86,7 +87,7 @@ def main():
     data = conditions.folder / "main.data"
     control = [
         "save v(out_p) v(out_n) v(sig)",
-        f"tran 1n {stop:.6g} 0 2.5n",
+        f"tran 5n {stop:.6g} 0 10n",
         f"wrdata {data} v(out_p)-v(out_n) v(sig)",
     ]
     text = sim.deck(conditions, "bilrot main function", circuit(conditions.vdd, codes, trim, arguments.cm_offset), control)

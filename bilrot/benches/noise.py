@@ -13,7 +13,7 @@ def main():
     for code in codes:
         control += sim.alter_code(code, conditions.vdd)
         control += [f"noise v(out_p,out_n) vsig lin 1 {sim.FREQ:g} {sim.FREQ:g}",
-                    *sim.echo_point("noise", "inoise_spectrum[0]"),
+                    *sim.echo_point("noise", "inoise_spectrum"),
                     "destroy all"]
     output = sim.run(conditions, "noise", sim.deck(conditions, "bilrot noise", sim.static_circuit(conditions.vdd), control,
                                                    options=""))
