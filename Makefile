@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test signoff main clean
+.PHONY: all test signoff check main clean
 
 all: gmid ctrl
 
@@ -16,8 +16,11 @@ test: all
 signoff: all
 	signoff run signoff/bilrot.toml
 
+check: test signoff
+
 main: all
 	signoff sim signoff/bilrot.toml main_full --corner tt
+	grep -E '^(code|trim|rms|gain)' build/signoff/bilrot.sim.main_full/spec/main_full/tt/command.log
 
 clean:
 	rm -rf build spec

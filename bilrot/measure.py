@@ -46,7 +46,7 @@ def _array(values, what, length=None, dtype=float):
     return data
 
 
-def _scalar(value, what):
+def scalar(value, what):
     if value is None:
         raise ValueError(f"{what} is missing")
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
@@ -60,7 +60,7 @@ def _scalar(value, what):
 def wrap_deg(x):
     """Wrap degrees to (-180, 180], for a number or a sequence."""
     if np.ndim(x) == 0:
-        value = _scalar(x, "angle")
+        value = scalar(x, "angle")
         wrapped = (value + 180.0) % 360.0 - 180.0
         return 180.0 if wrapped <= -180.0 else wrapped
     data = _array(x, "angles")
@@ -114,8 +114,8 @@ def gain_spread_db(gains, codes=None):
 def _resample(t, v, f, t_start, periods, max_step):
     time = _array(t, "time")
     values = _array(v, "waveform", time.size)
-    frequency = _scalar(f, "frequency")
-    start = _scalar(t_start, "start time")
+    frequency = scalar(f, "frequency")
+    start = scalar(t_start, "start time")
     if isinstance(periods, bool) or not isinstance(periods, numbers.Integral) or periods < 1:
         raise ValueError(f"periods must be a positive integer, got {periods!r}")
     if frequency <= 0.0:

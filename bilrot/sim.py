@@ -8,7 +8,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bilrot import trim, weights
+from bilrot import measure, trim, weights
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "bilrot_core.spice"
@@ -84,8 +84,15 @@ TRIM_PINS = ["trim_3", "trim_2", "trim_1", "trim_0"]
 def static_circuit(vdd, code=0, trim=TRIM_MID, cm_offset=0.0, signal=f"dc 0 ac 1 sin(0 0.05 {FREQ:g})"):
     """The core between its bench source and loads, with every digital pin held by a source."""
     levels = code_levels(code, vdd) | trim_levels(trim, vdd)
-    lines = [
-        f".include {CORE}",
+    device = "xdut in_p in_n out_p out_n vcm iref " + " ".join(TRIM_PINS + CODE_PINS) + " vdd 0 bilrot_core"
+    lines = [f".include {CORE}", *surroundings(vdd, device, signal, cm_offset)]
+    lines += [f"v{pin} {pin} 0 dc {levels[pin]:.4g}" for pin in TRIM_PINS + CODE_PINS]
+    return lines
+
+
+def surroundings(vdd, device, signal, cm_offset):
+    """Supply, reference, a source that takes its common mode from vcm without loading it, and the loads."""
+    return [
         f"vsup vdd 0 dc {vdd}",
         "iref 0 iref dc 10u",
         "rref iref 0 1meg",
@@ -96,13 +103,11 @@ def static_circuit(vdd, code=0, trim=TRIM_MID, cm_offset=0.0, signal=f"dc 0 ac 1
         "esrcn src_n cmref sig 0 -0.5",
         "rsrcp src_p in_p 500",
         "rsrcn src_n in_n 500",
-        "xdut in_p in_n out_p out_n vcm iref " + " ".join(TRIM_PINS) + " " + " ".join(CODE_PINS) + " vdd 0 bilrot_core",
+        device,
         "cloadp out_p 0 2p",
         "cloadn out_n 0 2p",
         nodeset(vdd),
     ]
-    lines += [f"v{pin} {pin} 0 dc {levels[pin]:.4g}" for pin in TRIM_PINS + CODE_PINS]
-    return lines
 
 
 def nodeset(vdd):
@@ -209,3 +214,11 @@ def trim_die(conditions, cm_offset=0.0):
     code = trim.pick_code(records, phase_offset_deg=AMPLIFIER_PHASE_DEG)
     print(f"trim: |H8|/|H0| = {abs(h8) / abs(h0):.4f}, code {code}", flush=True)
     return code
+
+
+def report_worst(figure, values, trim_code):
+    """Print the worst code's figure with the code and the die's trim."""
+    worst_code, worst_value = measure.worst(values)
+    print(f"trim_code = {trim_code}")
+    print(f"worst_code = {worst_code}")
+    print(f"{figure} = {worst_value:.3f}")

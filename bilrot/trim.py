@@ -4,7 +4,7 @@ import math
 import numbers
 from dataclasses import dataclass
 
-from bilrot.measure import wrap_deg
+from bilrot.measure import scalar, wrap_deg
 
 TRIM_CODES = 16
 CAP_BASE = 0.77
@@ -43,12 +43,10 @@ def _integer(value, what):
 
 
 def _finite(value, what):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise TrimError(f"{what} must be a number, got {value!r}")
-    number = float(value)
-    if not math.isfinite(number):
-        raise TrimError(f"{what} is not finite ({value!r})")
-    return number
+    try:
+        return scalar(value, what)
+    except ValueError as error:
+        raise TrimError(str(error)) from None
 
 
 def _sort_records(records):

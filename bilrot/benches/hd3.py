@@ -1,7 +1,5 @@
 """Third harmonic at 400 mVpp output"""
 
-import math
-
 import numpy as np
 
 from bilrot import measure, sim
@@ -40,10 +38,7 @@ def main():
         levels.append(measure.hd3_dbc(table[:, 0], table[:, 1], sim.FREQ, SETTLE, PERIODS))
         print(f"code {code:2d}: hd3 {levels[-1]:7.2f} dBc", flush=True)
 
-    worst_code, worst_level = measure.worst(levels)
-    print(f"trim_code = {trim}")
-    print(f"worst_code = {worst_code}")
-    print(f"hd3_dbc = {worst_level:.3f}")
+    sim.report_worst("hd3_dbc", levels, trim)
 
 
 if __name__ == "__main__":

@@ -48,26 +48,10 @@ def logic_sources(codes, vdd):
 
 
 def circuit(vdd, codes, trim, cm_offset):
-    lines = [
-        f".include {sim.CORE}",
-        f".include {sim.CHIP}",
-        f".include {sim.CTRL}",
-        f"vsup vdd 0 dc {vdd}",
-        "iref 0 iref dc 10u",
-        "rref iref 0 1meg",
-        f"vsig sig 0 dc 0 sin(0 {SIGNAL_PEAK} {sim.FREQ:g})",
-        "ecm cmbuf 0 vcm 0 1",
-        f"vcmoff cmref cmbuf dc {cm_offset}",
-        "esrcp src_p cmref sig 0 0.5",
-        "esrcn src_n cmref sig 0 -0.5",
-        "rsrcp src_p in_p 500",
-        "rsrcn src_n in_n 500",
-        "xdut in_p in_n out_p out_n vcm iref " + " ".join(sim.TRIM_PINS)
-        + " clk rst_n load phase_4 phase_3 phase_2 phase_1 phase_0 vdd 0 bilrot_chip",
-        "cloadp out_p 0 2p",
-        "cloadn out_n 0 2p",
-        sim.nodeset(vdd),
-    ]
+    device = ("xdut in_p in_n out_p out_n vcm iref " + " ".join(sim.TRIM_PINS)
+              + " clk rst_n load phase_4 phase_3 phase_2 phase_1 phase_0 vdd 0 bilrot_chip")
+    lines = [f".include {sim.CORE}", f".include {sim.CHIP}", f".include {sim.CTRL}",
+             *sim.surroundings(vdd, device, f"dc 0 sin(0 {SIGNAL_PEAK} {sim.FREQ:g})", cm_offset)]
     lines += [f"v{pin} {pin} 0 dc {level:.4g}" for pin, level in sim.trim_levels(trim, vdd).items()]
     return lines + logic_sources(codes, vdd)
 

@@ -1,6 +1,6 @@
 """Input-referred noise at 2 MHz"""
 
-from bilrot import measure, sim
+from bilrot import sim
 
 
 def main():
@@ -21,10 +21,7 @@ def main():
     for code, density in enumerate(densities):
         print(f"code {code:2d}: {density:6.2f} nV/rtHz", flush=True)
 
-    worst_code, worst_density = measure.worst(densities)
-    print(f"trim_code = {trim}")
-    print(f"worst_code = {worst_code}")
-    print(f"input_noise_nv = {worst_density:.3f}")
+    sim.report_worst("input_noise_nv", densities, trim)
 
 
 if __name__ == "__main__":
