@@ -54,8 +54,8 @@ needs to run only around each load.
 Performance
 -----------
 
-The figures come from ``signoff run signoff/bilrot.toml`` on the schematic, after trim where the
-row says so. Worst is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or,
+The figures come from ``signoff run signoff/bilrot.toml`` in the clean-clone run of ``.ci/run`` on
+commit 1d416a4, on the schematic, after trim where the row says so. Worst is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or,
 for the mismatch row, the mean plus 3 sigma of 40 samples at ss_cold.
 
 .. list-table::
@@ -121,6 +121,11 @@ for the mismatch row, the mean plus 3 sigma of 40 samples at ss_cold.
      - 0.66 deg
      -
      - tt only
+   * - vcm move for an input common mode 20 mV off vcm, at code 8
+     - at most 5 mV (own row)
+     - 0.81 mV
+     - 0.76 mV at ff_cold
+     - vcm bench by ``signoff sim``, tt and ff_cold only
    * - output offset, untrimmed (stretch row, no limit)
      -
      -

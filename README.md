@@ -23,7 +23,40 @@ failures met while designing are in doc/failures.rst.
 
 ## Results
 
-RESULTS
+The table is spec/table.md of the clean-clone run of `.ci/run` on commit 1d416a4, which runs
+`signoff run signoff/bilrot.toml` whole. Every figure comes from the schematic: the transistor
+netlists with junction areas and estimated wire loads, in ngspice with the sky130A models, after trim
+where the row says so. Worst is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or
+over 40 mismatch samples at ss_cold. The rows with no figure are parts not built yet, listed in
+signoff/pending. Since that run the vcm bench was changed to step the common mode in one transient
+instead of three operating points (at ff_cold and ff_hot the last of those needed ngspice's
+transient fallback). It gave 0.81 mV for vcm_shift at tt and 0.76 mV at ff_cold
+(`signoff sim signoff/bilrot.toml vcm`).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| rms phase error over all 32 codes at 2 MHz, from .ac, after trim | at most 2.5 | 1.4417 | deg | ff_hot | 0.6095 | 1.4417 | met on the schematic |
+| gain spread across the 32 codes, peak to peak, after trim | at most 1.2 | 0.7817 | dB | ff_hot | 0.5913 | 0.7817 | met on the schematic |
+| rms phase error, mean plus 3 sigma of 40 mismatch samples, each trimmed | at most 3 | 0.68933 | deg | ss_cold, 3sigma of 40 samples | 0.54075 | 0.68933 | met on the schematic |
+| output-referred offset of the summing amplifier, untrimmed, mean and 3 sigma | no limit | -23.066 | mV | ss_cold, 3sigma of 40 samples | -23.066 | 24.889 | measured on the schematic (stretch) |
+| HD3 at 400 mVpp differential output, at the worst of the 32 codes, after trim | at most -50 | -74.604 | dBc | ff_hot | -82.831 | -74.604 | met on the schematic |
+| input-referred noise at 2 MHz from .noise, at the worst code, after trim | at most 50 | 40.389 | nV/rtHz | ff_hot | 30.548 | 40.389 | met on the schematic |
+| phase margin of the OTA in its summing configuration, differential loop | at least 55 | 74.284 | deg | ss_cold | 74.284 | 90.515 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 45 | 72.733 | deg | ss_cold | 72.733 | 78.122 | met on the schematic |
+| time from the end of the supply ramp until both outputs settle within 20 mV of their final common mode | at most 10 | 1.7325 | us | ff_hot | 0.9775 | 1.7325 | met on the schematic |
+| supply current at 1.8 V, 27 C, typical, from a transient | at most 800 | 550.79 | uA | tt | 550.79 | 550.79 | met on the schematic |
+| transient of the whole circuit with its logic, eight codes 45 degrees apart, rms phase error after trim | at most 2.5 | 1.6181 | deg | ff_hot | 0.2285 | 1.6181 | met on the schematic |
+| transient of the whole circuit with its logic through all 32 codes, rms phase error after trim | at most 2.5 | 0.6602 | deg | tt | 0.6602 | 0.6602 | met on the schematic |
+| difference between the rms phase error of the Verilog-A model and of the transistors | at most 0.5 |  | deg |  |  |  | not measured |
+| mismatches of the self-checking control logic bench | at most 0 |  | errors |  |  |  | not measured |
+| outputs still unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| routing and DRC violations left by the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| stretch: rms phase error at typical | at most 1.5 | 0.6216 | deg | tt | 0.6216 | 0.6216 | met on the schematic (stretch) |
+| stretch: HD3 at the worst code | at most -60 | -74.604 | dBc | ff_hot | -82.831 | -74.604 | met on the schematic (stretch) |
+| move of vcm when the input common mode is 20 mV above or below it, at code 8 | at most 5 | 1.4971 | mV | ff_hot | 0.5769 | 1.4971 | met on the schematic |
+| vcm against vdd/3, at code 8 | at least -20, at most 20 | 0.1913 | mV | ff_hot | -0.0012 | 0.1913 | met on the schematic |
 
 ## Running it
 
@@ -47,25 +80,24 @@ numpy, pytest and matplotlib, and the sky130A PDK under `$PDK_ROOT`.
 
 ## Bench CPU time
 
-Times were measured in one whole `signoff run signoff/bilrot.toml` on an 8-core machine, as the
-sum of the wall-clock time of every run of the bench. Each ngspice run uses one thread, but runs
-shared the cores, so these figures are upper bounds on the CPU time. The whole run took 29 minutes
-and 163 CPU minutes.
+Times were measured in the same clean-clone run of `.ci/run` on an 8-core machine, as the sum of
+the wall-clock time of every run of the bench. Each ngspice run uses one thread, but runs shared the
+cores, so these figures are upper bounds on the CPU time. The whole of `.ci/run` took 29 minutes.
 
 | Bench | Runs | CPU minutes | Each run, minutes |
 |---|---|---|---|
-| phase | 5 corners and 40 ss_cold samples | 81.5 | 0.5 to 4.6 |
-| hd3 | 5 corners | 39.2 | 6.2 to 10.2 |
-| main | 5 corners | 14.9 | 2.4 to 4.1 |
-| noise | 5 corners | 9.1 | 0.3 to 4.1 |
-| main_full | tt | 8.3 | 8.3 |
-| startup | 5 corners | 8.0 | 1.2 to 2.0 |
-| offset | 40 ss_cold samples | 4.3 | 0.1 to 0.2 |
-| stability | 5 corners | 1.0 | 0.1 to 0.4 |
-| vcm | 5 corners | about 1.5 | about 0.3 |
-| cmfb | 5 corners | 0.4 | under 0.25 |
+| phase | 5 corners and 40 ss_cold samples | 57.2 | 0.2 to 3.3 |
+| hd3 | 5 corners | 35.5 | 5.1 to 10.3 |
+| main | 5 corners | 17.1 | 2.8 to 4.9 |
+| main_full | tt | 10.0 | 10.0 |
+| startup | 5 corners | 7.3 | 1.3 to 1.6 |
+| noise | 5 corners | 6.6 | 0.3 to 3.0 |
+| offset | 40 ss_cold samples | 3.2 | under 0.2 |
+| vcm | 5 corners | 1.5 | 0.1 to 0.5 |
+| stability | 5 corners | 0.7 | 0.1 to 0.4 |
+| cmfb | 5 corners | 0.3 | under 0.2 |
 | current | tt | 0.2 | 0.2 |
-| planted fault (phase bench) | 5 corners | about 5 | 0.5 to 1.5 |
 
-The ff_cold runs and some ss_cold samples are the slow ones, because their operating points need
+The planted fault reruns the phase bench at the five corners, which took 3.3 minutes of wall-clock
+time. The ff_cold runs and some ss_cold samples are the slow ones, because their operating points need
 gmin stepping (doc/failures.rst).
