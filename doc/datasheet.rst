@@ -124,8 +124,8 @@ for the mismatch row, the mean plus 3 sigma of 40 samples at ss_cold.
    * - vcm move for an input common mode 20 mV off vcm, at code 8
      - at most 5 mV (own row)
      - 0.81 mV
-     - 0.76 mV at ff_cold
-     - vcm bench by ``signoff sim``, tt and ff_cold only
+     - 0.81 mV
+     - tt, of tt and ff_cold (0.76 mV), by ``signoff sim``
    * - output offset, untrimmed (stretch row, no limit)
      -
      -
