@@ -5,7 +5,7 @@ import math
 import os
 import re
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from bilrot import measure, trim, weights
@@ -47,7 +47,6 @@ class Conditions:
     folder: Path
     header: Path
     netlist: Path
-    extra: list = field(default_factory=list)
 
     @classmethod
     def from_environment(cls):
@@ -71,19 +70,23 @@ def code_levels(code, vdd):
     return {name: vdd * level for name, level in pins.items()}
 
 
-def trim_levels(trim, vdd):
-    if not 0 <= trim <= 15:
-        raise ValueError(f"trim code {trim} outside 0..15")
-    return {f"trim_{bit}": vdd * ((trim >> bit) & 1) for bit in range(4)}
+def trim_levels(code, vdd):
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code {code} outside 0..15")
+    return {f"trim_{bit}": vdd * ((code >> bit) & 1) for bit in range(4)}
 
 
 CODE_PINS = ["i_sign", "i_mag_3", "i_mag_2", "i_mag_1", "i_mag_0", "q_sign", "q_mag_3", "q_mag_2", "q_mag_1", "q_mag_0"]
 TRIM_PINS = ["trim_3", "trim_2", "trim_1", "trim_0"]
 
 
-def static_circuit(vdd, code=0, trim=TRIM_MID, cm_offset=0.0, signal=f"dc 0 ac 1 sin(0 0.05 {FREQ:g})"):
-    """The core between its bench source and loads, with every digital pin held by a source."""
-    levels = code_levels(code, vdd) | trim_levels(trim, vdd)
+def static_circuit(vdd, cm_offset=0.0, signal=f"dc 0 ac 1 sin(0 0.05 {FREQ:g})"):
+    """The core between its bench source and loads, with every digital pin held by a source at code 0 and mid trim.
+
+    Every run of one bench writes this same netlist, so that a mismatch sample stays the same die, and its
+    control block alters the pins.
+    """
+    levels = code_levels(0, vdd) | trim_levels(TRIM_MID, vdd)
     device = "xdut in_p in_n out_p out_n vcm iref " + " ".join(TRIM_PINS + CODE_PINS) + " vdd 0 bilrot_core"
     lines = [f".include {CORE}", *surroundings(vdd, device, signal, cm_offset)]
     lines += [f"v{pin} {pin} 0 dc {levels[pin]:.4g}" for pin in TRIM_PINS + CODE_PINS]
@@ -119,8 +122,8 @@ def alter_code(code, vdd):
     return [f"alter v{pin} dc={level:.4g}" for pin, level in code_levels(code, vdd).items()]
 
 
-def alter_trim(trim, vdd):
-    return [f"alter v{pin} dc={level:.4g}" for pin, level in trim_levels(trim, vdd).items()]
+def alter_trim(code, vdd):
+    return [f"alter v{pin} dc={level:.4g}" for pin, level in trim_levels(code, vdd).items()]
 
 
 def deck(conditions, title, circuit, control, options="reltol=1e-4"):
@@ -174,13 +177,14 @@ def echo_point(tag, *expressions):
 LEG = "xdut.xopen.xrfp1"
 SWITCH = "xdut.xopen.xmfp1"
 
+
 def leg_probe():
     """Control lines that print the resistance of one feedback unit leg and the Ron of its switch."""
     body = f"@r.{LEG}.rbody[resistance] + @r.{LEG}.rhead[resistance]"
     return ["op", *echo_point("leg", body, f"@m.{SWITCH}.msky130_fd_pr__nfet_01v8[gds]")]
 
 
-def ac_response(conditions, name, codes, trim, vdd, temp=None, cm_offset=0.0, probe_leg=False):
+def ac_response(conditions, name, codes, trim_code, vdd, temp=None, cm_offset=0.0, probe_leg=False):
     """Complex gain at 2 MHz from the source to the differential output, one per code.
 
     With probe_leg, also the unit leg's Ron and Ru at the last code, as (responses, (ron, ru)).
@@ -189,7 +193,7 @@ def ac_response(conditions, name, codes, trim, vdd, temp=None, cm_offset=0.0, pr
     if temp is not None:
         control.append(f"option temp={temp}")
     control.append(f"alter vsup dc={vdd}")
-    control += alter_trim(trim, vdd)
+    control += alter_trim(trim_code, vdd)
     for code in codes:
         control += alter_code(code, vdd)
         control.append(f"ac lin 1 {FREQ:g} {FREQ:g}")
