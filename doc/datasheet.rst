@@ -55,7 +55,7 @@ Performance
 -----------
 
 The figures come from ``signoff run signoff/bilrot.toml`` in the clean-clone run of ``.ci/run`` on
-commit 1d416a4, on the schematic, after trim where the row says so. Worst is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or,
+commit 8423ff0, on the schematic, after trim where the row says so. Worst is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or,
 for the mismatch row, the mean plus 3 sigma of 40 samples at ss_cold.
 
 .. list-table::
@@ -124,8 +124,8 @@ for the mismatch row, the mean plus 3 sigma of 40 samples at ss_cold.
    * - vcm move for an input common mode 20 mV off vcm, at code 8
      - at most 5 mV (own row)
      - 0.81 mV
-     - 0.81 mV
-     - tt, of tt and ff_cold (0.76 mV), by ``signoff sim``
+     - 1.51 mV
+     - ff_hot
    * - output offset, untrimmed (stretch row, no limit)
      -
      -

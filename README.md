@@ -23,15 +23,12 @@ failures met while designing are in doc/failures.rst.
 
 ## Results
 
-The table is spec/table.md of the clean-clone run of `.ci/run` on commit 1d416a4, which runs
+The table is spec/table.md of the clean-clone run of `.ci/run` on commit 8423ff0, which runs
 `signoff run signoff/bilrot.toml` whole. Every figure comes from the schematic: the transistor
 netlists with junction areas and estimated wire loads, in ngspice with the sky130A models, after trim
 where the row says so. Worst is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or
 over 40 mismatch samples at ss_cold. The rows with no figure are parts not built yet, listed in
-signoff/pending. Since that run the vcm bench was changed to step the common mode in one transient
-instead of three operating points (at ff_cold and ff_hot the last of those needed ngspice's
-transient fallback). It gave 0.81 mV for vcm_shift at tt and 0.76 mV at ff_cold
-(`signoff sim signoff/bilrot.toml vcm`).
+signoff/pending. The last two rows are the project's own, for the vcm buffer.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,8 +52,8 @@ transient fallback). It gave 0.81 mV for vcm_shift at tt and 0.76 mV at ff_cold
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | stretch: rms phase error at typical | at most 1.5 | 0.6216 | deg | tt | 0.6216 | 0.6216 | met on the schematic (stretch) |
 | stretch: HD3 at the worst code | at most -60 | -74.604 | dBc | ff_hot | -82.831 | -74.604 | met on the schematic (stretch) |
-| move of vcm when the input common mode is 20 mV above or below it, at code 8 | at most 5 | 1.4971 | mV | ff_hot | 0.5769 | 1.4971 | met on the schematic |
-| vcm against vdd/3, at code 8 | at least -20, at most 20 | 0.1913 | mV | ff_hot | -0.0012 | 0.1913 | met on the schematic |
+| move of vcm when the input common mode is 20 mV above or below it, at code 8 | at most 5 | 1.5064 | mV | ff_hot | 0.54513 | 1.5064 | met on the schematic |
+| vcm against vdd/3, at code 8 | at least -20, at most 20 | 0.19129 | mV | ff_hot | -0.001194 | 0.19129 | met on the schematic |
 
 ## Running it
 
@@ -86,18 +83,18 @@ cores, so these figures are upper bounds on the CPU time. The whole of `.ci/run`
 
 | Bench | Runs | CPU minutes | Each run, minutes |
 |---|---|---|---|
-| phase | 5 corners and 40 ss_cold samples | 57.2 | 0.2 to 3.3 |
-| hd3 | 5 corners | 35.5 | 5.1 to 10.3 |
-| main | 5 corners | 17.1 | 2.8 to 4.9 |
-| main_full | tt | 10.0 | 10.0 |
-| startup | 5 corners | 7.3 | 1.3 to 1.6 |
-| noise | 5 corners | 6.6 | 0.3 to 3.0 |
+| phase | 5 corners and 40 ss_cold samples | 67.1 | 0.3 to 3.7 |
+| hd3 | 5 corners | 39.2 | 5.6 to 11.0 |
+| main | 5 corners | 17.4 | 2.8 to 4.9 |
+| main_full | tt | 9.1 | 9.1 |
+| startup | 5 corners | 8.6 | 1.6 to 1.8 |
+| noise | 5 corners | 7.2 | 0.2 to 3.3 |
 | offset | 40 ss_cold samples | 3.2 | under 0.2 |
-| vcm | 5 corners | 1.5 | 0.1 to 0.5 |
-| stability | 5 corners | 0.7 | 0.1 to 0.4 |
-| cmfb | 5 corners | 0.3 | under 0.2 |
+| stability | 5 corners | 0.9 | 0.1 to 0.4 |
+| vcm | 5 corners | 0.9 | 0.1 to 0.2 |
+| cmfb | 5 corners | 0.4 | under 0.2 |
 | current | tt | 0.2 | 0.2 |
 
-The planted fault reruns the phase bench at the five corners, which took 3.3 minutes of wall-clock
+The planted fault reruns the phase bench at the five corners, which took 2.3 minutes of wall-clock
 time. The ff_cold runs and some ss_cold samples are the slow ones, because their operating points need
 gmin stepping (doc/failures.rst).
