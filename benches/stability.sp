@@ -10,7 +10,6 @@ xdut in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0 i_sign i_mag_3 i
 + q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0 sum_p sum_n ota_inp ota_inn vdd 0 bilrot_core_open
 vinjp ota_inp sum_p dc 0 ac 0.5
 vinjn ota_inn sum_n dc 0 ac -0.5
-.param m4s=0 m4i=0 m4q=0
 .control
 set num_threads=1
 save v(sum_p) v(sum_n) v(ota_inp) v(ota_inn)

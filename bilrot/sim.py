@@ -174,8 +174,8 @@ def echo_point(tag, *expressions):
     return lines + ["echo POINT " + tag + " " + " ".join(f"$&{name}" for name in names)]
 
 
-LEG = "xdut.xopen.xrfp1"
-SWITCH = "xdut.xopen.xmfp1"
+LEG = "xdut.xopen.xframe.xrfp1"
+SWITCH = "xdut.xopen.xframe.xmfp1"
 
 
 def leg_probe():

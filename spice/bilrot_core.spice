@@ -3,14 +3,23 @@
 .subckt bilrot_core_open in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
 + i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0
 + sum_p sum_n ota_inp ota_inn vdd vss
+xframe in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
++ i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0
++ sum_p sum_n ib1 ib2 ibc vdd vss bilrot_core_frame
+xota ota_inp ota_inn out_p out_n vcm ib1 ib2 ibc vdd vss bilrot_ota
+.ends bilrot_core_open
+
+* Everything but the summing amplifier, so that the cmfb testbench can place the amplifier's parts itself
+.subckt bilrot_core_frame in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
++ i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0
++ sum_p sum_n ib1 ib2 ibc vdd vss
 
 * quadrature network and weight DACs
 xquad in_p in_n i_p i_n q_p q_n trim_3 trim_2 trim_1 trim_0 vdd vss bilrot_quad
 xdaci i_p i_n sum_p sum_n vcm i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 vdd vss bilrot_dac
 xdacq q_p q_n sum_p sum_n vcm q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0 vdd vss bilrot_dac
 
-* summing amplifier and bias
-xota ota_inp ota_inn out_p out_n vcm ib1 ib2 ibc vdd vss bilrot_ota
+* bias
 xbias iref ib1 ib2 ibc vdd vss bilrot_bias
 
 * feedback legs, out_p to sum_n and out_n to sum_p
@@ -39,7 +48,7 @@ cwvcm vcm vss 400f
 cwb1 ib1 vss 30f
 cwb2 ib2 vss 30f
 cwbc ibc vss 30f
-.ends bilrot_core_open
+.ends bilrot_core_frame
 
 .subckt bilrot_core in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
 + i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0 vdd vss
