@@ -55,7 +55,7 @@ Performance
 -----------
 
 The figures come from ``signoff run signoff/bilrot.toml`` in the clean-clone run of ``.ci/run`` on
-commit 8423ff0, on the schematic, after trim where the row says so. Worst is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or,
+commit b02fb6e, on the schematic, after trim where the row says so. Worst is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or,
 for the mismatch row, the mean plus 3 sigma of 40 samples at ss_cold.
 
 .. list-table::
@@ -129,7 +129,7 @@ for the mismatch row, the mean plus 3 sigma of 40 samples at ss_cold.
    * - output offset, untrimmed (stretch row, no limit)
      -
      -
-     - 24.9 mV
+     - 31.2 mV
      - ss_cold, 40 samples
 
 The trim code picked at each corner is 6 at tt, 15 at ss_cold and ff_hot, 1 at ss_hot and 0 at

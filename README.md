@@ -23,7 +23,7 @@ failures met while designing are in doc/failures.rst.
 
 ## Results
 
-The table is spec/table.md of the clean-clone run of `.ci/run` on commit 8423ff0, which runs
+The table is spec/table.md of the clean-clone run of `.ci/run` on commit b02fb6e, which runs
 `signoff run signoff/bilrot.toml` whole. Every figure comes from the schematic: the transistor
 netlists with junction areas and estimated wire loads, in ngspice with the sky130A models, after trim
 where the row says so. Worst is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, or
@@ -34,12 +34,12 @@ signoff/pending. The last two rows are the project's own, for the vcm buffer.
 |---|---|---|---|---|---|---|---|
 | rms phase error over all 32 codes at 2 MHz, from .ac, after trim | at most 2.5 | 1.4417 | deg | ff_hot | 0.6095 | 1.4417 | met on the schematic |
 | gain spread across the 32 codes, peak to peak, after trim | at most 1.2 | 0.7817 | dB | ff_hot | 0.5913 | 0.7817 | met on the schematic |
-| rms phase error, mean plus 3 sigma of 40 mismatch samples, each trimmed | at most 3 | 0.68933 | deg | ss_cold, 3sigma of 40 samples | 0.54075 | 0.68933 | met on the schematic |
-| output-referred offset of the summing amplifier, untrimmed, mean and 3 sigma | no limit | -23.066 | mV | ss_cold, 3sigma of 40 samples | -23.066 | 24.889 | measured on the schematic (stretch) |
+| rms phase error, mean plus 3 sigma of 40 mismatch samples, each trimmed | at most 3 | 0.68855 | deg | ss_cold, 3sigma of 40 samples | 0.5416 | 0.68855 | met on the schematic |
+| output-referred offset of the summing amplifier, untrimmed, mean and 3 sigma | no limit | -31.187 | mV | ss_cold, 3sigma of 40 samples | -31.187 | 25.443 | measured on the schematic (stretch) |
 | HD3 at 400 mVpp differential output, at the worst of the 32 codes, after trim | at most -50 | -74.604 | dBc | ff_hot | -82.831 | -74.604 | met on the schematic |
 | input-referred noise at 2 MHz from .noise, at the worst code, after trim | at most 50 | 40.389 | nV/rtHz | ff_hot | 30.548 | 40.389 | met on the schematic |
 | phase margin of the OTA in its summing configuration, differential loop | at least 55 | 74.284 | deg | ss_cold | 74.284 | 90.515 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 45 | 72.733 | deg | ss_cold | 72.733 | 78.122 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 45 | 72.746 | deg | ss_cold | 72.746 | 78.13 | met on the schematic |
 | time from the end of the supply ramp until both outputs settle within 20 mV of their final common mode | at most 10 | 1.7325 | us | ff_hot | 0.9775 | 1.7325 | met on the schematic |
 | supply current at 1.8 V, 27 C, typical, from a transient | at most 800 | 550.79 | uA | tt | 550.79 | 550.79 | met on the schematic |
 | transient of the whole circuit with its logic, eight codes 45 degrees apart, rms phase error after trim | at most 2.5 | 1.6181 | deg | ff_hot | 0.2285 | 1.6181 | met on the schematic |
@@ -83,18 +83,18 @@ cores, so these figures are upper bounds on the CPU time. The whole of `.ci/run`
 
 | Bench | Runs | CPU minutes | Each run, minutes |
 |---|---|---|---|
-| phase | 5 corners and 40 ss_cold samples | 67.1 | 0.3 to 3.7 |
-| hd3 | 5 corners | 39.2 | 5.6 to 11.0 |
-| main | 5 corners | 17.4 | 2.8 to 4.9 |
-| main_full | tt | 9.1 | 9.1 |
-| startup | 5 corners | 8.6 | 1.6 to 1.8 |
-| noise | 5 corners | 7.2 | 0.2 to 3.3 |
-| offset | 40 ss_cold samples | 3.2 | under 0.2 |
-| stability | 5 corners | 0.9 | 0.1 to 0.4 |
-| vcm | 5 corners | 0.9 | 0.1 to 0.2 |
-| cmfb | 5 corners | 0.4 | under 0.2 |
+| phase | 5 corners and 40 ss_cold samples | 65.3 | 0.3 to 3.5 |
+| hd3 | 5 corners | 36.0 | 5.1 to 10.2 |
+| main | 5 corners | 16.6 | 2.7 to 4.6 |
+| main_full | tt | 8.7 | 8.7 |
+| startup | 5 corners | 8.0 | 1.5 to 1.8 |
+| noise | 5 corners | 5.9 | 0.2 to 2.8 |
+| offset | 40 ss_cold samples | 3.4 | under 0.2 |
+| vcm | 5 corners | 1.0 | 0.1 to 0.3 |
+| stability | 5 corners | 0.7 | under 0.4 |
+| cmfb | 5 corners | 0.3 | under 0.2 |
 | current | tt | 0.2 | 0.2 |
 
-The planted fault reruns the phase bench at the five corners, which took 2.3 minutes of wall-clock
+The planted fault reruns the phase bench at the five corners, which took 2.4 minutes of wall-clock
 time. The ff_cold runs and some ss_cold samples are the slow ones, because their operating points need
 gmin stepping (doc/failures.rst).
