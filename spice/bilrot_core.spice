@@ -1,15 +1,17 @@
 * Bilrot core
 
+* The core with its three loops open: the differential loop at the amplifier inputs, the
+* common-mode loop between cm_sense and cm_gate, and the vcm buffer's loop between vcm and vcm_fb
 .subckt bilrot_core_open in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
 + i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0
-+ sum_p sum_n ota_inp ota_inn vdd vss
++ sum_p sum_n ota_inp ota_inn vcm_fb cm_sense cm_gate vdd vss
 xframe in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
 + i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0
 + sum_p sum_n ib1 ib2 ibc vdd vss bilrot_core_frame
-xota ota_inp ota_inn out_p out_n vcm ib1 ib2 ibc vdd vss bilrot_ota
+xota ota_inp ota_inn out_p out_n vcm vcm_fb cm_sense cm_gate ib1 ib2 ibc vdd vss bilrot_ota
 .ends bilrot_core_open
 
-* Everything but the summing amplifier, so that the cmfb testbench can place the amplifier's parts itself
+* Everything but the summing amplifier
 .subckt bilrot_core_frame in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
 + i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0
 + sum_p sum_n ib1 ib2 ibc vdd vss
@@ -54,5 +56,5 @@ cwbc ibc vss 30f
 + i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0 vdd vss
 xopen in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
 + i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0
-+ sum_p sum_n sum_p sum_n vdd vss bilrot_core_open
++ sum_p sum_n sum_p sum_n vcm cm_sense cm_sense vdd vss bilrot_core_open
 .ends bilrot_core
