@@ -1,6 +1,6 @@
 bilrot differential loop gain
-* Middlebrook voltage injection at the amplifier inputs, which draw no current,
-* with the whole feedback network, both DACs and the quadrature network in place.
+* The loop opens at the amplifier inputs, with the whole feedback network, both DACs and the
+* quadrature network in place. Both sides are driven differentially.
 .include ../spice/bilrot_core.spice
 .include source.spice
 .include pins.spice
@@ -8,11 +8,22 @@ bilrot differential loop gain
 vsup vdd 0 dc {vdd}
 xdut in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0 i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0
 + q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0 sum_p sum_n ota_inp ota_inn vcm cm_sense cm_sense vdd 0 bilrot_core_open
-vinjp ota_inp sum_p dc 0 ac 0.5
-vinjn ota_inn sum_n dc 0 ac -0.5
+
+* injection, switched by the loop lines
+.param loop_voltage=1 loop_current=0
+vinjp ota_inp sum_p dc 0 ac {0.5*loop_voltage}
+vinjn ota_inn sum_n dc 0 ac {-0.5*loop_voltage}
+iinjp 0 ota_inp dc 0 ac {0.5*loop_current}
+iinjn 0 ota_inn dc 0 ac {-0.5*loop_current}
+
 .control
 set num_threads=1
-save v(sum_p) v(sum_n) v(ota_inp) v(ota_inn)
+set loop_quiet = ( vsig )
+set loop_sweep = ( dec 40 100k 1g )
+set loop_fwd = "v(ota_inp)-v(ota_inn)"
+set loop_ret = "v(sum_p)-v(sum_n)"
+set loop_iret = "i(vinjp)-i(vinjn)"
+
 * step through codes 0 (I only), 8 (Q only) and the mixed code 4
 foreach step 0 8 4
   if $step = 8
@@ -24,7 +35,6 @@ foreach step 0 8 4
     alterparam qm2=1
     alterparam qm1=1
     alterparam qm0=1
-    reset
   end
   if $step = 4
     alterparam im3=1
@@ -35,16 +45,8 @@ foreach step 0 8 4
     alterparam qm2=0
     alterparam qm1=1
     alterparam qm0=1
-    reset
   end
-  ac dec 40 100k 1g
-  let loop = -(v(sum_p)-v(sum_n))/(v(ota_inp)-v(ota_inn))
-  let loopdb = db(loop)
-  let loopph = 180/pi*cph(loop)
-  meas ac crossover_hz when loopdb=0 fall=1
-  meas ac crossover_ph find loopph at=crossover_hz
-  let phase_margin_deg = 180 + crossover_ph
-  print crossover_hz phase_margin_deg
+  .include loop_gain.ctl
   destroy all
 end
 .endc

@@ -14,23 +14,23 @@ XM3 tail ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=234 l=1 ad=33.93 as=36.54 pd=241.
 * ib1 diode, one 9 um unit at 10 uA
 XM4 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nf=1
 
-* fixed loads, 22 units of 4 um for 110 uA, gm/ID 13 at L 2 (build/gmid/nfet_01v8.csv)
-XM5 s1p nfix sp vss sky130_fd_pr__nfet_01v8 w=88 l=2 ad=12.76 as=13.92 pd=94.38 ps=102.96 nf=22
-XM6 s1n nfix sn vss sky130_fd_pr__nfet_01v8 w=88 l=2 ad=12.76 as=13.92 pd=94.38 ps=102.96 nf=22
+* fixed loads, 33 units of 4 um for 110 uA, gm/ID 15 at L 2, Vdsat 0.14 V at the sf crossings (build/gmid/nfet_01v8.csv)
+XM5 s1p nfix sp vss sky130_fd_pr__nfet_01v8 w=132 l=2 ad=19.72 as=19.72 pd=145.8 ps=145.8 nf=33
+XM6 s1n nfix sn vss sky130_fd_pr__nfet_01v8 w=132 l=2 ad=19.72 as=19.72 pd=145.8 ps=145.8 nf=33
 * Degenerate the fixed loads by 0.3 V to cut their noise, which would otherwise exceed that of the input pair.
 * Every 1.41 um resistor is built of this one unit (2.70 kOhm at tt), as drawn.
 XR1 sp vss vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR2 sn vss vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 
-* steered loads, gm/ID 4.8 at L 4 keeps their noise low (build/gmid/nfet_01v8_lvt.csv)
+* steered loads, 3 units of 4.25 um at L 4 keeps their noise low (build/gmid/nfet_01v8_lvt.csv)
 * They are 6 % wider than the cmfb diodes so that the cmfb pair sits balanced at the nominal steered current.
-XM7 s1p cmd vss vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=4 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 nf=1
-XM8 s1n cmd vss vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=4 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 nf=1
+XM7 s1p cmd vss vss sky130_fd_pr__nfet_01v8_lvt w=12.75 l=4 ad=1.8488 as=2.465 pd=14.24 ps=18.98 nf=3
+XM8 s1n cmd vss vss sky130_fd_pr__nfet_01v8_lvt w=12.75 l=4 ad=1.8488 as=2.465 pd=14.24 ps=18.98 nf=3
 
 * fixed load bias, one 9 um unit at 10 uA
 XM9 nfix ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nf=1
-* fixed load replica, 2 units of 4 um, one eleventh of a load, in the same model bin
-XM10 nfix nfix sfix vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nf=2
+* fixed load replica, 3 units of 4 um, one eleventh of a load, in the same model bin
+XM10 nfix nfix sfix vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 nf=3
 * Write the replica's degeneration as 11 units in series, so that its heads track those of R1.
 XR3a sfix r3_1 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR3b r3_1 r3_2 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
@@ -44,9 +44,11 @@ XR3i r3_8 r3_9 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR3j r3_9 r3_10 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR3k r3_10 vss vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 
-* second stage, gm/ID 15 at L 0.5 for a Vdsat of 0.11 V at 100 uA (build/gmid/nfet_01v8_lvt.csv)
-XM11 outp s1p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=4.35 as=5.8 pd=31.74 ps=42.32 nf=6
-XM12 outn s1n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=4.35 as=5.8 pd=31.74 ps=42.32 nf=6
+* second stage, 7 units of 6 um at L 0.5, 100 uA (build/gmid/nfet_01v8_lvt.csv)
+* Its Vgs sets s1p, which must clear the input pair's saturation at fs, 1.62 V, 85 C and the fixed
+* loads' at sf, 1.98 V, 85 C with high resistors. This width splits the margin between them.
+XM11 outp s1p vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.5 ad=5.22 as=6.96 pd=37.74 ps=50.32 nf=7
+XM12 outn s1n vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.5 ad=5.22 as=6.96 pd=37.74 ps=50.32 nf=7
 * second-stage sources, 10 units of 9 um for 100 uA
 XM13 outp ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 ad=13.05 as=15.66 pd=92.9 ps=111.48 nf=10
 XM14 outn ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 ad=13.05 as=15.66 pd=92.9 ps=111.48 nf=10
@@ -86,10 +88,11 @@ XM17 cmr vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=13 l=1 ad=1.885 as=3.77 p
 XM18 ctail ibc vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 ad=10.44 as=13.05 pd=74.32 ps=92.9 nf=8
 * ibc diode, 2 units of 9 um at 10 uA
 XM19 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=2.61 as=5.22 pd=18.58 ps=37.16 nf=2
-* cmfb diodes, gm/ID 4.8 at L 4 (build/gmid/nfet_01v8_lvt.csv)
-* Low-threshold devices hold cmd near 0.84 V, so the sense side still conducts when the outputs start low.
-XM20 cmd cmd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM21 cmr cmr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* cmfb diodes, 3 units of 4 um at L 4 (build/gmid/nfet_01v8_lvt.csv)
+* Low-threshold devices hold cmd low enough that the cmfb pair stays saturated at fs, 1.62 V, 85 C,
+* and the sense side still conducts when the outputs start low.
+XM20 cmd cmd vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=1.74 as=2.32 pd=13.74 ps=18.32 nf=3
+XM21 cmr cmr vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=1.74 as=2.32 pd=13.74 ps=18.32 nf=3
 
 * vcm divider, 3 x 6 units for 10 uA at 1.8 V, 5 pF on the tap
 XR8a vdd r8_1 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
@@ -112,24 +115,27 @@ XR10e r10_4 r10_5 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XR10f r10_5 vss vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 XC5 vref vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* vcm buffer pair, gm/ID 12 at L 1 and 5 uA each (build/gmid/pfet_01v8_lvt.csv)
-XM22 bo vref btail btail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
-XM23 bd vcm_fb btail btail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nf=2
+* vcm buffer pair, 5 uA each at L 1 (build/gmid/pfet_01v8_lvt.csv)
+* Keep the pair narrow. A wider pair drops its Vsg faster than its Vdsat, and starves it at fs, 1.62 V, 85 C.
+XM22 bo vref btail btail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nf=2
+XM23 bd vcm_fb btail btail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nf=2
 * buffer tail, 2 units of 9 um for 10 uA
 XM24 btail ibc vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=2.61 as=5.22 pd=18.58 ps=37.16 nf=2
-* buffer mirror, gm/ID 10 at L 2 (build/gmid/nfet_01v8.csv)
-XM25 bd bd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XM26 bo bd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* buffer mirror, low threshold at L 2 so that bo sits low enough for the pair (build/gmid/nfet_01v8_lvt.csv)
+XM25 bd bd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2
+XM26 bo bd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2
 * buffer output, 8 times the mirror at 40 uA
-XM27 vcm bo vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=2.32 as=2.9 pd=18.32 ps=22.9 nf=8
+XM27 vcm bo vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=4.64 as=5.22 pd=36.64 ps=41.22 nf=16
 * buffer source, 8 units of 9 um for 40 uA, enough to source 20 uA
 XM28 vcm ibc vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 ad=10.44 as=13.05 pd=74.32 ps=92.9 nf=8
 
-* buffer compensation, 4 units (10.8 kOhm) and 1.6 pF
+* buffer compensation, 4 units (10.8 kOhm) and 2.5 pF
+* At code 8 the parked I legs hang 53 pF behind 1.75 kOhm on vcm, which costs phase near 2 MHz,
+* so the crossover is held to about 1.5 MHz.
 XR11a bo r11_1 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR11b r11_1 r11_2 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR11c r11_2 r11_3 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR11d r11_3 zb vss sky130_fd_pr__res_high_po w=1.41 l=10.5
-XC6 zb vcm sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC6 zb vcm sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XC7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends bilrot_ota
