@@ -5,10 +5,11 @@ export TMPDIR := /tmp
 
 .PHONY: all test signoff check main clean
 
-all: gmid ctrl
+all: gmid ctrl layout
 
 include mk/gmid.mk
 include mk/ctrl.mk
+include mk/layout.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,9 @@ bilrot differential loop gain
 * The loop opens at the amplifier inputs, with the whole feedback network, both DACs and the
 * quadrature network in place. Both sides are driven differentially.
 .include ../spice/bilrot_core.spice
+.include ../spice/bilrot_quad.spice
+.include ../spice/bilrot_dac.spice
+.include ../spice/bilrot_bias.spice
 .include source.spice
 .include pins.spice
 .include nodeset.spice

@@ -1,0 +1,659 @@
+# Bilrot amplifier layout
+
+import argparse
+import pathlib
+
+import gdstk
+
+GRID = 0.005
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13), "met3_label": (70, 5),
+}
+
+# Transistors as in spice/bilrot_ota.spice: flavour, total W, L, fingers, drain, gate, source
+MOS = {
+    "M1": ("plvt", 1000, 0.35, 40, "s1p", "inp", "tail"),
+    "M2": ("plvt", 1000, 0.35, 40, "s1n", "inn", "tail"),
+    "M3": ("p", 234, 1, 26, "tail", "ib1", "vdd"),
+    "M4": ("p", 9, 1, 1, "ib1", "ib1", "vdd"),
+    "M5": ("n", 132, 2, 33, "s1p", "nfix", "sp"),
+    "M6": ("n", 132, 2, 33, "s1n", "nfix", "sn"),
+    "M7": ("nlvt", 12.75, 4, 3, "s1p", "cmd", "vss"),
+    "M8": ("nlvt", 12.75, 4, 3, "s1n", "cmd", "vss"),
+    "M9": ("p", 9, 1, 1, "nfix", "ib1", "vdd"),
+    "M10": ("n", 12, 2, 3, "nfix", "nfix", "sfix"),
+    "M11": ("nlvt", 42, 0.5, 7, "outp", "s1p", "vss"),
+    "M12": ("nlvt", 42, 0.5, 7, "outn", "s1n", "vss"),
+    "M13": ("p", 90, 1, 10, "outp", "ib2", "vdd"),
+    "M14": ("p", 90, 1, 10, "outn", "ib2", "vdd"),
+    "M15": ("p", 9, 1, 1, "ib2", "ib2", "vdd"),
+    "M16": ("plvt", 13, 1, 2, "cmd", "cm_gate", "ctail"),
+    "M17": ("plvt", 13, 1, 2, "cmr", "vcm", "ctail"),
+    "M18": ("p", 72, 1, 8, "ctail", "ibc", "vdd"),
+    "M19": ("p", 18, 1, 2, "ibc", "ibc", "vdd"),
+    "M20": ("nlvt", 12, 4, 3, "cmd", "cmd", "vss"),
+    "M21": ("nlvt", 12, 4, 3, "cmr", "cmr", "vss"),
+    "M22": ("plvt", 8, 1, 2, "bo", "vref", "btail"),
+    "M23": ("plvt", 8, 1, 2, "bd", "vcm_fb", "btail"),
+    "M24": ("p", 18, 1, 2, "btail", "ibc", "vdd"),
+    "M25": ("nlvt", 4, 2, 2, "bd", "bd", "vss"),
+    "M26": ("nlvt", 4, 2, 2, "bo", "bd", "vss"),
+    "M27": ("nlvt", 32, 2, 16, "vcm", "bo", "vss"),
+    "M28": ("p", 72, 1, 8, "vcm", "ibc", "vdd"),
+}
+
+# Resistor units: width, length, and each unit's two ends
+UNIT_LENGTH = {1.41: 10.5, 0.69: 20.1}
+
+
+def chain(name, nets):
+    """Units named name+a, name+b, ... in series through nets."""
+    return {f"{name}{chr(97 + k)}": (nets[k], nets[k + 1]) for k in range(len(nets) - 1)}
+
+
+RES = {
+    1.41: {
+        "R1": ("sp", "vss"), "R2": ("sn", "vss"),
+        **chain("R3", ["sfix"] + [f"r3_{k}" for k in range(1, 11)] + ["vss"]),
+        **{f"R4{c}": ("s1p", "zp") for c in "abc"},
+        **{f"R5{c}": ("s1n", "zn") for c in "abc"},
+        **chain("R11", ["bo", "r11_1", "r11_2", "r11_3", "zb"]),
+    },
+    0.69: {
+        **chain("R6", ["outp", "r6_1", "r6_2", "r6_3", "r6_4", "cm_sense"]),
+        **chain("R7", ["outn", "r7_1", "r7_2", "r7_3", "r7_4", "cm_sense"]),
+        **chain("R8", ["vdd", "r8_1", "r8_2", "r8_3", "r8_4", "r8_5", "vtap"]),
+        **chain("R9", ["vtap", "r9_1", "r9_2", "r9_3", "r9_4", "r9_5", "vref"]),
+        **chain("R10", ["vref", "r10_1", "r10_2", "r10_3", "r10_4", "r10_5", "vss"]),
+    },
+}
+
+# MIM capacitors: top plate, bottom plate, w, l
+CAP = {
+    "C1": ("zp", "outp", 28, 28), "C2": ("zn", "outn", 28, 28),
+    "C3": ("cm_sense", "outp", 10, 10), "C4": ("cm_sense", "outn", 10, 10),
+    "C5": ("vref", "vss", 50, 50), "C6": ("zb", "vcm", 35, 35), "C7": ("vcm", "vss", 32, 32),
+}
+
+PORTS = "inp inn outp outn vcm vcm_fb cm_sense cm_gate ib1 ib2 ibc vdd vss".split()
+
+# Vertical tracks of the side channels, innermost first; the two sides mirror pair by pair
+LEFT = "s1p sp zp outp inp cm_sense tail ib1 nfix sfix cmd cm_gate ctail ibc vss vdd".split()
+RIGHT = "s1n sn zn outn inn cm_sense ib2 cmr vcm btail vref bo bd vcm_fb zb vss vdd".split()
+
+
+def units(device, count):
+    return [device] * count
+
+
+def abba(a, b, groups):
+    return (units(a, 2) + units(b, 4) + units(a, 2)) * groups
+
+
+def loads(pattern):
+    """Fixed-load units of three fingers, A for M5, B for M6 and R for the replica, between dummies."""
+    unit = {"A": ("sp", units("M5", 3)), "B": ("sn", units("M6", 3)), "R": ("sfix", units("M10", 3))}
+    return [("vss", ["D"])] + [unit[c] for c in pattern] + [("vss", ["D"])]
+
+
+# Rows from the bottom up, each of one or more groups side by side; the group marked "centre" sits on the
+# axis. An island is (first net, fingers), and "D" is a dummy finger on the group's rail.
+ROWS = [
+    [{"name": "buffer_nmos", "type": "n", "rail": "vss", "down": {"vss"},
+      "islands": [("vss", ["D"]), ("vss", units("M27", 8)), ("vss", units("M25", 2) + units("M26", 2)),
+                  ("vss", units("M27", 8)), ("vss", ["D"])]}],
+    [{"name": "loads_a", "type": "n", "rail": "vss", "down": {"vss", "sp", "sn", "sfix"},
+      "islands": loads("ABABRABAB")}],
+    [{"name": "loads_b", "type": "n", "rail": "vss", "down": {"vss", "sp", "sn", "sfix"},
+      "islands": loads("ABABABAB")}],
+    [{"name": "loads_c", "type": "n", "rail": "vss", "down": {"vss", "sp", "sn", "sfix"},
+      "islands": loads("ABABAB")}],
+    [{"name": "steered", "type": "n", "rail": "vss", "down": {"vss"},
+      "islands": [("vss", ["D"]), ("vss", units("M7", 3)), ("vss", units("M20", 3)),
+                  ("cmr", units("M21", 3)), ("s1n", units("M8", 3)), ("vss", ["D"])]}],
+    [{"name": "buffer_pair", "type": "p", "rail": "btail", "down": {"btail"},
+      "islands": [("btail", ["D"]), ("btail", units("M22", 2) + units("M23", 2)), ("btail", ["D"])]},
+     {"name": "second_stage", "type": "n", "rail": "vss", "down": {"vss"}, "centre": True,
+      "islands": [("vss", ["D"]), ("outp", ["M11"] + (units("M12", 2) + units("M11", 2)) * 3 + ["M12"]),
+                  ("vss", ["D"])]},
+     {"name": "cmfb_pair", "type": "p", "rail": "ctail", "down": {"ctail"},
+      "islands": [("ctail", ["D"]), ("ctail", ["M16", "M16", "M17", "M17"]), ("ctail", ["D"])]}],
+    [{"name": "res_069", "res": 0.69,
+      "order": ["D"] + [f"R8{c}" for c in "abcdef"] + ["R9a", "R9b", "R9c"]
+      + ["R6a", "R7a", "R7b", "R6b", "R6c", "R7c", "R7d", "R6d", "R6e", "R7e"]
+      + ["R9d", "R9e", "R9f"] + [f"R10{c}" for c in "abcdef"] + ["D"]}],
+    [{"name": "res_141", "res": 1.41,
+      "order": ["D", "R11a", "R11b", "R3a", "R3b", "R3c", "R3d", "R3e", "R4c", "R5b", "R4a", "R1",
+                "R3f", "R2", "R5a", "R4b", "R5c", "R3g", "R3h", "R3i", "R3j", "R3k", "R11c", "R11d", "D"]}],
+    [{"name": "tail", "type": "p", "rail": "vdd", "down": {"vdd"},
+      "islands": [("vdd", ["D"]), ("vdd", units("M3", 13)), ("ib1", ["M4", "M9"]),
+                  ("tail", units("M3", 13)), ("vdd", ["D"])]},
+     {"name": "cmfb_sources", "type": "p", "rail": "vdd", "down": {"vdd"},
+      "islands": [("vdd", ["D"]), ("vdd", units("M18", 4) + units("M28", 4) + units("M19", 2)
+                                   + units("M24", 2) + units("M28", 4) + units("M18", 4)), ("vdd", ["D"])]}],
+    [{"name": "second_sources", "type": "p", "rail": "vdd", "down": {"vdd"},
+      "islands": [("vdd", ["D"]), ("vdd", units("M13", 10)), ("vdd", ["M15"]),
+                  ("vdd", units("M14", 10)), ("vdd", ["D"])]}],
+    [{"name": "input_pair", "type": "p", "rail": "vdd", "down": {"vdd", "tail"},
+      "islands": [("vdd", ["D"]), ("tail", abba("M1", "M2", 5) + abba("M2", "M1", 5)), ("vdd", ["D"])]}],
+]
+
+# Capacitors in a column over the rows, from the bottom up; a pair mirrors about the axis. The rows use no met3,
+# so the plates may cover them, and the tracks keep clear of the column.
+CAP_ROWS = [["C1", "C2"], ["C3", "C4"], ["C5"], ["C6"], ["C7"]]
+
+# Drawing sizes in um
+SD = 0.5            # source and drain width between gates
+ISLAND_GAP = 1.0
+RING_GAP = 1.0      # from the outermost diffusion to the tap ring
+RING = 0.41
+RAIL = 0.4
+RAIL_PITCH = 0.8
+STUB = 0.26
+TRACK = 0.4
+TRACK_PITCH = 1.0
+ROW_GAP = 1.0
+GROUP_GAP = 3.0     # between the tap rings of groups in one row
+RES_GAP = 1.0       # between resistor segments
+HEAD = 2.08         # poly past the resistor body at each end
+CAP_GAP = 3.0
+CAP_BASE = 4.0
+LEDGE = 2.0         # bottom plate beyond capm, for its via3
+TAB = 1.0           # capacitor tabs on met4
+TRACK_CLEAR = 2.0   # tracks stay 1.34 um off capm
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            number, kind = LAYER[layer]
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
+
+    def cuts(self, layer, size, x0, y0, x1, y1, pitch):
+        """Fill a box with square cuts, centred in both directions."""
+        nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        sx = (x0 + x1 - (nx - 1) * pitch - size) / 2
+        sy = (y0 + y1 - (ny - 1) * pitch - size) / 2
+        for i in range(nx):
+            for j in range(ny):
+                x, y = snap(sx + i * pitch), snap(sy + j * pitch)
+                self.box(layer, x, y, x + size, y + size)
+
+    def label(self, text, x, y):
+        number, kind = LAYER["met3_label"]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
+
+
+def via1(d, x, y):
+    d.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def via2(d, x, y):
+    d.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+# MOS groups
+
+def finger_size(device):
+    flavour, width, length, fingers = MOS[device][:4]
+    return width / fingers, length, flavour
+
+
+def island_nets(first, fingers):
+    """Source and drain nets along an island, starting with first."""
+    nets = [first]
+    for device in fingers:
+        if device == "D":
+            nets.append(nets[-1])
+            continue
+        drain, _, source = MOS[device][4:]
+        if nets[-1] not in (drain, source):
+            raise SystemExit(f"layout: {device} does not reach {nets[-1]}")
+        nets.append(source if nets[-1] == drain else drain)
+    return nets
+
+
+def plan_mos(group):
+    """Place the islands of a MOS group from x = 0 and list its pins."""
+    islands, x = [], 0.0
+    for k, (first, fingers) in enumerate(group["islands"]):
+        if fingers[0] == "D":
+            neighbour = group["islands"][k + 1 if k == 0 else k - 1][1][0]
+            width, length, _ = finger_size(neighbour)
+        else:
+            width, length, _ = finger_size(fingers[0])
+        nets = island_nets(first, fingers)
+        islands.append({"x": x, "w": width, "l": length, "fingers": fingers, "nets": nets})
+        x += len(fingers) * (SD + length) + SD + ISLAND_GAP
+    flavour = {finger_size(device)[2] for _, fingers in group["islands"] for device in fingers if device != "D"}
+    if len(flavour) != 1:
+        raise SystemExit(f"layout: group {group['name']} mixes {flavour}")
+    group["flavour"] = flavour.pop()
+    group["plan"] = islands
+    group["width"] = x - ISLAND_GAP
+    group["height"] = max(island["w"] for island in islands)
+    pins = []
+    for island in islands:
+        pitch = SD + island["l"]
+        for k, net in enumerate(island["nets"]):
+            if island["fingers"][0] == "D":
+                continue
+            side = "bottom" if net in group["down"] else "top"
+            pins.append((net, island["x"] + k * pitch + SD / 2, side, ("sd", island)))
+        for k, device in enumerate(island["fingers"]):
+            if device != "D":
+                pins.append((MOS[device][5], island["x"] + k * pitch + SD + island["l"] / 2, "top", ("gate", island)))
+    for island in islands:
+        if island["fingers"][0] == "D":
+            pins.append((group["rail"], island["x"] + SD / 2, "bottom", ("sd", island)))
+    group["pins"] = pins
+    return group
+
+
+def draw_island(d, island, x0, y0, group):
+    w, length, pitch = island["w"], island["l"], SD + island["l"]
+    n = len(island["fingers"])
+    x1 = x0 + n * pitch + SD
+    d.box("diff", x0, y0, x1, y0 + w)
+    implant = "psdm" if group["type"] == "p" else "nsdm"
+    d.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w + 0.125)
+    top = y0 + w
+
+    # contact each source and drain
+    for k in range(n + 1):
+        cx = x0 + k * pitch + SD / 2
+        count = int((w - 0.2 - 0.17) / 0.34) + 1
+        lo = y0 + (w - (count - 1) * 0.34 - 0.17) / 2
+        for j in range(count):
+            d.box("licon", cx - 0.085, lo + j * 0.34, cx + 0.085, lo + j * 0.34 + 0.17)
+        hi = lo + (count - 1) * 0.34 + 0.17
+        d.box("li", cx - 0.085, lo - 0.08, cx + 0.085, hi + 0.08)
+        d.cuts("mcon", 0.17, cx - 0.085, lo, cx + 0.085, hi, 0.36)
+        d.box("met1", cx - STUB / 2, lo - 0.06, cx + STUB / 2, hi + 0.06)
+
+    # draw the gates, heads on top
+    d.box("npc", x0, top + 0.135, x1, top + 0.505)
+    for k in range(n):
+        gx = x0 + k * pitch + SD
+        d.box("poly", gx, y0 - 0.13, gx + length, top + 0.485)
+        count = int((length - 0.1 - 0.17) / 0.34) + 1
+        span = (count - 1) * 0.34 + 0.17
+        lo = gx + (length - span) / 2
+        for j in range(count):
+            d.box("licon", lo + j * 0.34, top + 0.235, lo + j * 0.34 + 0.17, top + 0.405)
+        pad = max(span + 0.16, 0.35)
+        cx = gx + length / 2
+        d.box("li", cx - pad / 2, top + 0.235, cx + pad / 2, top + 0.405)
+        if island["fingers"][0] != "D":
+            d.box("mcon", cx - 0.085, top + 0.235, cx + 0.085, top + 0.405)
+
+    # join a dummy's terminals in li
+    if island["fingers"][0] == "D":
+        d.box("li", x0 + SD / 2 - 0.085, y0 + 0.1, x1 - SD / 2 + 0.085, top + 0.405)
+        d.box("li", x0 + SD / 2 - 0.085, y0 + 0.02, x0 + SD / 2 + 0.085, top + 0.405)
+        d.box("li", x1 - SD / 2 - 0.085, y0 + 0.02, x1 - SD / 2 + 0.085, top + 0.405)
+    return x1
+
+
+def ring(d, x0, y0, x1, y1, kind, side_x):
+    """Tap ring with its li, and mcon plus met1 down the two sides."""
+    tap_implant = "nsdm" if kind == "p" else "psdm"
+    for bx0, by0, bx1, by1 in [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
+                               (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]:
+        d.box("tap", bx0, by0, bx1, by1)
+        d.box(tap_implant, bx0 - 0.125, by0 - 0.125, bx1 + 0.125, by1 + 0.125)
+        horizontal = bx1 - bx0 > by1 - by0
+        cx, cy = (bx0 + bx1) / 2, (by0 + by1) / 2
+        if horizontal:
+            d.box("li", bx0 + 0.12, cy - 0.085, bx1 - 0.12, cy + 0.085)
+            d.cuts("licon", 0.17, bx0 + 0.6, cy - 0.085, bx1 - 0.6, cy + 0.085, 0.5)
+        else:
+            d.box("li", cx - 0.085, by0 + 0.12, cx + 0.085, by1 - 0.12)
+            d.cuts("licon", 0.17, cx - 0.085, by0 + 0.6, cx + 0.085, by1 - 0.6, 0.5)
+            d.cuts("mcon", 0.17, cx - 0.085, by0 + 0.6, cx + 0.085, by1 - 0.6, 0.5)
+            side_x.append(cx)
+    if kind == "p":
+        d.box("nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+
+# Resistor groups
+
+def plan_res(group):
+    width = group["res"]
+    length = UNIT_LENGTH[width]
+    pitch = width + RES_GAP
+    segments = []
+    for k, name in enumerate(group["order"]):
+        if name == "D":
+            ends = ("vss", "vss")
+        else:
+            ends = RES[width][name]
+        segments.append({"name": name, "x": k * pitch + width / 2, "ends": ends})
+
+    # Alternate each unit's direction, so that series neighbours meet on one side.
+    side_of = {}
+    for segment in segments:
+        a, b = segment["ends"]
+        if segment["name"] == "D":
+            segment["top"], segment["bottom"] = a, b
+            continue
+        if side_of.get(a) == "bottom" or side_of.get(b) == "top":
+            segment["top"], segment["bottom"] = b, a
+        else:
+            segment["top"], segment["bottom"] = a, b
+        side_of.setdefault(segment["top"], "top")
+        side_of.setdefault(segment["bottom"], "bottom")
+    group["plan"] = segments
+    group["width"] = len(segments) * pitch - RES_GAP
+    group["height"] = length + 2 * HEAD
+    group["flavour"] = "res"
+    pins = []
+    for segment in segments:
+        pins.append((segment["top"], segment["x"], "top", "head"))
+        pins.append((segment["bottom"], segment["x"], "bottom", "head"))
+    group["pins"] = pins
+    return group
+
+
+def draw_segment(d, x, y0, width, length):
+    """One res_high_po unit with its two heads, body from y0 + HEAD."""
+    x0, x1 = x - width / 2, x + width / 2
+    top = y0 + 2 * HEAD + length
+    d.box("poly", x0, y0, x1, top)
+    d.box("polyres", x0, y0 + HEAD, x1, top - HEAD)
+    d.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, top + 0.095)
+    slots = [x - 0.355, x + 0.355] if width > 1 else [x]
+    for lo, hi, li, met in [(y0 + 0.08, y0 + HEAD, (y0, y0 + HEAD + 0.08), (y0 + 0.03, y0 + HEAD + 0.055)),
+                            (top - HEAD, top - 0.08, (top - HEAD - 0.08, top), (top - HEAD - 0.055, top - 0.03))]:
+        for sx in slots:
+            d.box("licon", sx - 0.095, lo, sx + 0.095, hi)
+        d.box("li", x0, li[0], x1, li[1])
+        d.cuts("mcon", 0.17, x0 + 0.08, lo + 0.1, x1 - 0.08, hi - 0.1, 0.36)
+        d.box("met1", x0 + 0.05, met[0], x1 - 0.05, met[1])
+
+
+# Capacitors
+
+def draw_cap(d, cx, cy, w, l, side):
+    """One MIM unit facing side (-1 left, +1 right); returns the heights of its two tabs and the x of its ledge.
+
+    The bottom plate reaches met4 through via3 on a met3 ledge beyond the capm edge.
+    """
+    d.box("capm", cx - w / 2, cy - l / 2, cx + w / 2, cy + l / 2)
+    d.box("met4", cx - w / 2 + 0.2, cy - l / 2 + 0.2, cx + w / 2 - 0.2, cy + l / 2 - 0.2)
+    d.cuts("via3", 0.2, cx - w / 2 + 0.4, cy - l / 2 + 0.4, cx + w / 2 - 0.4, cy + l / 2 - 0.4, 0.8)
+    edge = cx + side * w / 2
+    ledge = edge + side * (0.2 + LEDGE)
+    d.box("met3", cx - side * (w / 2 + 0.2), cy - l / 2 - 0.2, ledge, cy + l / 2 + 0.2)
+    strip = edge + side * (0.2 + LEDGE / 2)
+    d.box("met4", strip - 0.4, cy - l / 2 + 0.2, strip + 0.4, cy - 0.5)
+    d.cuts("via3", 0.2, strip - 0.2, cy - l / 2 + 0.4, strip + 0.2, cy - 0.7, 0.4)
+    top_tab, bottom_tab = cy + l / 4, cy - l / 4
+    d.box("met4", edge - side * 0.5, top_tab - TAB / 2, edge + side * (0.2 + LEDGE + 0.5), top_tab + TAB / 2)
+    return top_tab, bottom_tab, strip
+
+
+def cap_column(y0):
+    """Centres, tab side and size of every capacitor, stacked from y0."""
+    placed, y = [], y0
+    for names in CAP_ROWS:
+        height = max(CAP[name][3] for name in names)
+        for k, name in enumerate(names):
+            top, bottom, w, l = CAP[name]
+            if len(names) == 1:
+                cx, side = 0.0, 1
+            else:
+                side = -1 if k == 0 else 1
+                cx = side * (CAP_GAP / 2 + w / 2 + 0.2)
+            placed.append({"name": name, "x": cx, "y": y + height / 2, "w": w, "l": l, "side": side,
+                           "top": top, "bottom": bottom})
+        y += height + 0.4 + CAP_GAP
+    return placed
+
+
+def cap_half_width(placed):
+    return max(abs(c["x"]) + c["w"] / 2 + 0.2 + LEDGE for c in placed)
+
+
+# Placement
+
+def rail_order(nets, flip):
+    """Rails in track order, each p-side net next to its n-side twin; flip swaps the twins."""
+    rank = {}
+    for k, (left, right) in enumerate(zip(LEFT, RIGHT)):
+        rank.setdefault(left, 2 * k + flip)
+        rank.setdefault(right, 2 * k + 1 - flip)
+    for net in RIGHT[len(LEFT):]:
+        rank.setdefault(net, len(rank) + 100)
+    return sorted(set(nets), key=lambda net: (rank.get(net, -1), net))
+
+
+def plan(group):
+    return plan_res(group) if "res" in group else plan_mos(group)
+
+
+def outer(group):
+    """Width of a group with its tap ring."""
+    return group["width"] + 2 * (RING_GAP + RING + (0.2 if group["flavour"] == "res" else 0))
+
+
+def build(out):
+    d = Drawing("bilrot_ota")
+    rows = [[plan(dict(group)) for group in row] for row in ROWS]
+    caps = cap_column(CAP_BASE)
+
+    # find the nets that need tracks
+    seen = {}
+    for k, row in enumerate(rows):
+        for group in row:
+            for net, *_ in group["pins"]:
+                seen.setdefault(net, set()).add(k)
+            seen.setdefault(group.get("rail", "vss"), set()).add(k)
+    for cap in caps:
+        for net in (cap["top"], cap["bottom"]):
+            seen.setdefault(net, set()).add(cap["name"])
+    tracked = {net for net, where in seen.items() if len(where) > 1 or net in PORTS}
+    missing = tracked - set(LEFT) - set(RIGHT)
+    if missing:
+        raise SystemExit(f"layout: no track for {sorted(missing)}")
+
+    half = cap_half_width(caps) + TRACK_CLEAR
+    track_x = {}
+    for k, net in enumerate(LEFT):
+        track_x.setdefault(net, []).append(-(half + k * TRACK_PITCH))
+    for k, net in enumerate(RIGHT):
+        track_x.setdefault(net, []).append(half + k * TRACK_PITCH)
+
+    # Alternate the twins' rail order from row to row, so that both sides get the same stub lengths.
+    rails_at = {}
+    y = 0.0
+    for k, row in enumerate(rows):
+        y = place(d, row, y, track_x, tracked, rails_at, k % 2) + ROW_GAP
+    if caps[-1]["y"] + caps[-1]["l"] / 2 > y:
+        raise SystemExit("layout: the capacitor column is taller than the rows")
+
+    # draw capacitors with tabs to the tracks
+    tabs_at = {}
+    for cap in caps:
+        top_tab, bottom_tab, strip = draw_cap(d, cap["x"], cap["y"], cap["w"], cap["l"], cap["side"])
+        for net, ty, start in ((cap["top"], top_tab, None), (cap["bottom"], bottom_tab, strip)):
+            facing = [x for x in track_x[net] if x * cap["side"] > 0]
+            if not facing:
+                raise SystemExit(f"layout: {net} has no track on the side that {cap['name']} faces")
+            tx = min(facing, key=lambda x: abs(x - cap["x"]))
+            if start is None:
+                start = cap["x"] + cap["side"] * cap["w"] / 2
+            d.box("met4", start, ty - TAB / 2, tx + cap["side"] * 0.3, ty + TAB / 2)
+            d.cuts("via3", 0.2, tx - 0.1, ty - TAB / 2 + 0.1, tx + 0.1, ty + TAB / 2 - 0.1, 0.4)
+            tabs_at.setdefault(tx, []).append(ty)
+
+    # draw tracks and port labels
+    for net, xs in track_x.items():
+        for x in xs:
+            ys = rails_at.get(net, []) + tabs_at.get(x, [])
+            if len(ys) < 2 and net not in PORTS:
+                continue
+            d.box("met3", x - TRACK / 2, min(ys) - 0.6, x + TRACK / 2, max(ys) + 0.6)
+            for ry in rails_at.get(net, []):
+                via2(d, x, ry)
+            if net in PORTS:
+                d.label(net, x, (min(ys) + max(ys)) / 2)
+
+    unconnected = [net for net in PORTS if net not in rails_at]
+    if unconnected:
+        raise SystemExit(f"layout: ports without wires: {unconnected}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library("bilrot", unit=1e-6, precision=1e-9)
+    lib.add(d.cell)
+    lib.write_gds(str(out))
+    (x0, y0), (x1, y1) = d.cell.bounding_box()
+    print(f"layout: wrote {out}, {len(d.cell.polygons)} shapes, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+def place(d, groups, y, track_x, tracked, rails_at, flip):
+    """Draw one row of groups with its rails from height y; return the top of its last rail."""
+    # place groups about the centre one
+    centre = next((k for k, group in enumerate(groups) if group.get("centre")), None)
+    widths = [outer(group) for group in groups]
+    if centre is None:
+        x = -(sum(widths) + GROUP_GAP * (len(groups) - 1)) / 2
+        lefts = []
+        for w in widths:
+            lefts.append(x)
+            x += w + GROUP_GAP
+    else:
+        lefts = [0.0] * len(groups)
+        lefts[centre] = -widths[centre] / 2
+        for k in range(centre - 1, -1, -1):
+            lefts[k] = lefts[k + 1] - GROUP_GAP - widths[k]
+        for k in range(centre + 1, len(groups)):
+            lefts[k] = lefts[k - 1] + widths[k - 1] + GROUP_GAP
+    for group, left, w in zip(groups, lefts, widths):
+        group["shift"] = snap(left + (w - group["width"]) / 2)
+
+    pins = [(net, x + group["shift"], side) for group in groups for net, x, side, _ in group["pins"]]
+
+    # A net that joins only two neighbouring heads gets no rail.
+    local = set()
+    for group in groups:
+        if group["flavour"] != "res":
+            continue
+        pitch = group["res"] + RES_GAP
+        for net in {n for n, *_ in group["pins"]}:
+            spots = [(x, s) for n, x, s, _ in group["pins"] if n == net]
+            xs = sorted(x for x, _ in spots)
+            one_side = len({s for _, s in spots}) == 1
+            if net not in tracked and one_side and len(xs) == 2 and xs[1] - xs[0] < pitch * 1.5:
+                local.add(net)
+    bottom_nets = rail_order((p[0] for p in pins if p[2] == "bottom" and p[0] not in local), flip)
+    top_nets = rail_order((p[0] for p in pins if p[2] == "top" and p[0] not in local), flip)
+    for group in groups:
+        net = group.get("rail", "vss")
+        if net not in bottom_nets + top_nets:
+            bottom_nets.append(net)
+        group["ring_side"] = "bottom" if net in bottom_nets else "top"
+    split = set(bottom_nets) & set(top_nets) - tracked
+    if split:
+        raise SystemExit(f"layout: {sorted(split)} would need a track in row {groups[0]['name']}")
+
+    rail_y = {}
+    y += RAIL / 2
+    for net in reversed(bottom_nets):
+        rail_y[("bottom", net)] = y
+        y += RAIL_PITCH
+    ring_y0 = y - RAIL_PITCH + RAIL / 2 + 0.5
+    top = ring_y0
+    for group in groups:
+        margin = RING_GAP + (0.2 if group["flavour"] == "res" else 0)
+        group["y"] = ring_y0 + RING + margin
+        group["ring"] = (group["shift"] - margin - RING, ring_y0,
+                         group["shift"] + group["width"] + margin + RING, group["y"] + group["height"] + margin + RING)
+        top = max(top, group["ring"][3])
+    y = top + 0.5 + RAIL / 2
+    for net in top_nets:
+        rail_y[("top", net)] = y
+        y += RAIL_PITCH
+    y_end = y - RAIL_PITCH + RAIL / 2
+
+    pin_x = {}
+
+    def stub(net, x, y_from, side):
+        ry = rail_y[(side, net)]
+        y_to = ry - RAIL / 2 if side == "bottom" else ry + RAIL / 2
+        d.box("met1", x - STUB / 2, y_from, x + STUB / 2, y_to)
+        via1(d, x, ry)
+        pin_x.setdefault((side, net), []).append(x)
+
+    for group in groups:
+        shift, y_device = group["shift"], group["y"]
+        if group["flavour"] == "res":
+            width = group["res"]
+            segments = group["plan"]
+            for segment in segments:
+                draw_segment(d, segment["x"] + shift, y_device, width, UNIT_LENGTH[width])
+            head_top = y_device + group["height"]
+            d.box("rpm", shift - 0.2, y_device - 0.2, shift + group["width"] + 0.2, head_top + 0.2)
+            d.box("psdm", shift - 0.11, y_device - 0.11, shift + group["width"] + 0.11, head_top + 0.11)
+            for a, b in zip(segments, segments[1:]):
+                for side, yy in (("top", head_top - HEAD), ("bottom", y_device)):
+                    if a[side] == b[side]:
+                        d.box("met1", a["x"] + shift, yy + 0.3, b["x"] + shift, yy + HEAD - 0.3)
+            for net, px, side, _ in group["pins"]:
+                if net not in local:
+                    stub(net, px + shift, head_top - 1.0 if side == "top" else y_device + 1.0, side)
+        else:
+            for island in group["plan"]:
+                draw_island(d, island, island["x"] + shift, y_device, group)
+            if group["flavour"].endswith("lvt"):
+                d.box("lvtn", shift - 0.18, y_device - 0.18, shift + group["width"] + 0.18,
+                      y_device + group["height"] + 0.18)
+            for net, px, side, (what, island) in group["pins"]:
+                if what == "gate":
+                    stub(net, px + shift, y_device + island["w"] + 0.175, side)
+                else:
+                    stub(net, px + shift, y_device + (island["w"] - 0.1 if side == "bottom" else 0.1), side)
+
+        # draw the tap ring
+        rx0, ry0, rx1, ry1 = group["ring"]
+        sides = []
+        ring(d, rx0, ry0, rx1, ry1, group.get("type", "n"), sides)
+        for sx in sides:
+            if group["ring_side"] == "bottom":
+                stub(group.get("rail", "vss"), sx, ry1 - 0.2, "bottom")
+            else:
+                stub(group.get("rail", "vss"), sx, ry0 + 0.2, "top")
+
+    # run met2 rails out to the tracks
+    for (side, net), ry in rail_y.items():
+        xs = list(pin_x.get((side, net), []))
+        if net in tracked:
+            xs += track_x[net]
+            rails_at.setdefault(net, []).append(ry)
+        if xs:
+            d.box("met2", min(xs) - 0.3, ry - RAIL / 2, max(xs) + 0.3, ry + RAIL / 2)
+    return y_end
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw bilrot_ota")
+    parser.add_argument("--out", default="build/gds/bilrot_ota.gds")
+    build(pathlib.Path(parser.parse_args().out))
+
+
+if __name__ == "__main__":
+    main()
