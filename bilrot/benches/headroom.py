@@ -9,6 +9,10 @@ SATURATED_BLOCKS = {"bilrot_ota": "xdut.xopen.xota", "bilrot_bias": "xdut.xopen.
 FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 CODES = (0, 8)
 
+# The fixed loads of one side, by their nets, so that every finger of an extracted layout counts.
+# Extraction may name either end of a finger its drain.
+FIXED_LOAD = ("s1p", "nfix", "sp")
+
 # A device below this current is off (a dummy or a device starved on purpose) and is not judged
 ON_CURRENT = 1e-7
 
@@ -62,6 +66,7 @@ def main():
     for code in CODES:
         control += sim.alter_code(code, conditions.vdd)
         control.append("op")
+        control += sim.echo_point(f"out{code}", "(v(out_p)+v(out_n))/2")
         for index, device in enumerate(judged):
             control += sim.echo_point(f"d{code}_{index}", f"{device.probe}[vds]", f"{device.probe}[vdsat]",
                                       f"{device.probe}[id]")
@@ -83,6 +88,19 @@ def main():
         print(f"code {code}: {device.label}: |vds| {abs(vds):.3f} V, |vdsat| {abs(vdsat):.3f} V, "
               f"margin {1000 * margin:.0f} mV")
     print(f"least_margin_mv = {1000 * margins[0][0]:.1f}")
+
+    # Report the fixed-load current and output common mode, where a resistor ratio slip shows first
+    drain, gate, source = FIXED_LOAD
+    loads = [index for index, device in enumerate(judged)
+             if device.block == "bilrot_ota" and device.gate == gate and {device.drain, device.source} == {drain, source}]
+    if not loads:
+        raise sim.SimulationError(f"no fixed-load transistor on nets {FIXED_LOAD}")
+    current = sum(abs(sim.points(output, f"d0_{index}", 1)[0][2]) for index in loads)
+    (common_mode,), = sim.points(output, "out0", 1)
+    print(f"fixed load: {len(loads)} transistors")
+    print(f"fixed_load_ua = {1e6 * current:.2f}")
+    print(f"out_cm_error_mv = {1000 * (common_mode - conditions.vdd / 3):.2f}")
+
 
 if __name__ == "__main__":
     main()
