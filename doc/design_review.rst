@@ -5,7 +5,10 @@ The plan was reviewed against the specification before any circuit was designed,
 on concrete failing cases. The table keeps each fault that held, with the change made and the run or
 test that covers it. Severity is serious where a binding row would fail and moderate where a margin
 or a bench would hide a fault. Cases A1 to A3 come from a second reading of the plan and the
-specification.
+specification. R11 to R16 come from a reading of the first circuit, with decks written apart from the
+benches and the short benches run at crossings of the specification's ranges, and R17 to R21 from a
+reading of the plan for the drawn amplifier. C1 to C3 are the crossings at which a block failed
+(doc/crossings.rst).
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +75,9 @@ specification.
    * - R10
      - The phase margin row would read the schematic amplifier
      - moderate
-     - A pending row until the amplifier is drawn, then a configuration of kind analog
-     - signoff/pending
+     - A configuration of kind analog for the drawn amplifier, and its layout key in every other
+       configuration
+     - signoff/bilrot_ota.toml, and every bench of signoff/bilrot.toml on the extracted amplifier
    * - A1
      - A 20 mV input common-mode error at code 8 drives 13 uA into a 40 kOhm divider and lifts vcm by
        0.5 V. Every row passed because the source followed vcm exactly
@@ -90,6 +94,89 @@ specification.
    * - A3
      - No configuration checked the amplifier layout or its extracted phase margin
      - moderate
-     - A configuration of kind analog for bilrot_ota, with the 55 deg row on the extracted netlist,
-       comes with the layout
-     - signoff/pending until the layout exists
+     - A configuration of kind analog for bilrot_ota, with the 55 deg row on the extracted netlist
+     - signoff/bilrot_ota.toml (DRC, LVS, extraction and the stability bench at every corner)
+   * - R11
+     - The stability and cmfb benches left the signal source live and injected voltage only, so the
+       differential margin read 74.3 deg at code 8 at ss_cold where the loop has about 81
+     - serious
+     - Every loop bench silences the signal source and takes voltage and current injection, combined
+       by Middlebrook's full method, from one set of control lines (benches/loop_gain.ctl)
+     - stability and cmfb benches at every corner and crossing, and tests/test_loop.py, which runs
+       the same lines on a two-pole loop of known margin
+   * - R12
+     - The trim aimed at abs(H8)/abs(H0) = 1, where the least rms error lies near 0.98, and the ff
+       die with low passives at 85 C picked code 15 (1.44 deg) where code 13 gives 0.61 deg
+     - serious
+     - The procedure aims at the ratio taken from the circuit, written once in bilrot/trim.py
+     - phase bench (trim_loss_deg against its neighbours at the five corners, row trim_loss) and the
+       trim known-answer tests
+   * - R13
+     - The trim range had no code to spare, and the procedure clamped up to one step beyond it
+     - moderate
+     - Wider, re-centred range with a step of at most 4.5 % of Cnom, and a position beyond the range
+       is refused
+     - phase bench, which prints trim_position at every corner and sample, and the trim tests
+   * - R14
+     - At fs, 1.62 V, 85 C the PMOS lvt pairs of the cmfb, the vcm buffer and the input stage went
+       into triode (headroom -112 mV) and vcm_shift read 19.8 mV against 5
+     - serious
+     - Lower-Vgs cmfb diodes and steered loads, a low-threshold buffer mirror with a narrower buffer
+       pair, a wider second stage and wider fixed loads (doc/failures.rst)
+     - headroom bench (row headroom, at least 50 mV) at every corner, and the crossed configuration
+       signoff/bilrot_crossed.toml
+   * - R15
+     - The common-mode loop could not be opened once the amplifier was extracted flat
+     - moderate
+     - The cell carries the break as the pins cm_sense and cm_gate, which bilrot_core joins
+     - cmfb bench on the extracted amplifier at every corner
+   * - R16
+     - The highpass trim nodes floated while their bit was off, and an input swing of about 0.5 V
+       would forward-bias a switch drain
+     - moderate
+     - A pull-down on each highpass node, driven by the inverted trim bit
+     - phase bench at every corner (the pull-downs are in every run)
+   * - R17
+     - A long resistor drawn as N units but written as one device simulates N-1 heads high after
+       extraction while LVS still matches
+     - serious
+     - Every long resistor is N equal units in series in the schematic too, one unit per width
+     - LVS in signoff/bilrot_ota.toml, and the headroom bench, which prints fixed_load_ua and
+       out_cm_error_mv
+   * - R18
+     - One resistor width for the whole array fails LVS
+     - serious
+     - One unit per width group (1.41 um and 0.69 um), each its own interleaved array with dummies
+     - LVS in signoff/bilrot_ota.toml
+   * - R19
+     - A best-of-16 trim comparison would multiply the phase bench's time by 15
+     - serious
+     - The pick is compared with its two neighbours at the five corners only
+     - the CPU table in the README
+   * - R20
+     - Extraction makes every bench slower, and the operating points that needed gmin stepping
+       grow with it
+     - moderate
+     - Nodesets on the amplifier's inner nodes were tried and did not help (doc/failures.rst)
+     - CI's duration and the CPU table in the README
+   * - R21
+     - The vcm buffer's own loop was never shown stable
+     - moderate
+     - The cell carries the buffer's break as the pins vcm and vcm_fb, and a vcm loop bench measures
+       it at codes 0 and 8
+     - vcm_loop bench (row vcm_loop_margin, at least 45 deg) at every corner and crossing
+   * - C1
+     - fs, 1.62 V, 85 C: headroom -110 to -112 mV (cmfb pair), vcm_shift 15.6 to 19.8 mV
+     - serious
+     - as R14
+     - signoff/bilrot_crossed.toml, corner fs_1v62_85
+   * - C2
+     - fs, 1.98 V, 85 C: headroom -10 to -13 mV (cmfb pair)
+     - serious
+     - as R14
+     - signoff/bilrot_crossed.toml, corner fs_1v98_85
+   * - C3
+     - ff, 1.62 V, 85 C: headroom -11 to -28 mV (cmfb pair)
+     - serious
+     - as R14
+     - signoff/bilrot_crossed.toml, corner ff_1v62_85

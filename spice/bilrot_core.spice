@@ -9,6 +9,12 @@ xframe in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
 + i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0
 + sum_p sum_n ib1 ib2 ibc vdd vss bilrot_core_frame
 xota ota_inp ota_inn out_p out_n vcm vcm_fb cm_sense cm_gate ib1 ib2 ibc vdd vss bilrot_ota
+* first guess at the operating point
+* Without it most operating points of the extracted core need gmin stepping, and at ff_cold they
+* fall back to a transient. The bias values hold within 0.1 V over the corners.
+.nodeset v(sum_p)={vdd/3} v(sum_n)={vdd/3} v(ota_inp)={vdd/3} v(ota_inn)={vdd/3} v(out_p)={vdd/3} v(out_n)={vdd/3}
++ v(vcm)={vdd/3} v(vcm_fb)={vdd/3} v(cm_sense)={vdd/3} v(cm_gate)={vdd/3}
++ v(ib1)={vdd-1.17} v(ib2)={vdd-1.17} v(ibc)={vdd-1.12}
 .ends bilrot_core_open
 
 * Everything but the summing amplifier
@@ -50,6 +56,9 @@ cwvcm vcm vss 400f
 cwb1 ib1 vss 30f
 cwb2 ib2 vss 30f
 cwbc ibc vss 30f
+
+* first guess at the I and Q nodes
+.nodeset v(i_p)={vdd/3} v(i_n)={vdd/3} v(q_p)={vdd/3} v(q_n)={vdd/3}
 .ends bilrot_core_frame
 
 .subckt bilrot_core in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
