@@ -157,7 +157,8 @@ reading of the plan for the drawn amplifier. C1 to C3 are the crossings at which
      - Extraction makes every bench slower, and the operating points that needed gmin stepping
        grow with it
      - moderate
-     - Nodesets on the amplifier's inner nodes were tried and did not help (doc/failures.rst)
+     - Nodesets on the amplifier's inner nodes did not help. Nodesets on the core's summing, I, Q
+       and bias nodes remove the fallback (doc/failures.rst)
      - CI's duration and the CPU table in the README
    * - R21
      - The vcm buffer's own loop was never shown stable

@@ -45,9 +45,120 @@ Cause: the amplifier alone does not converge from zero, with its differential, c
 buffer loops all open at the start.
 
 Fix: every bench except start-up sets a nodeset of vdd/3 on vcm and both outputs, and direct
-iteration then converges in about 0.1 s at tt (the same timed deck). At ff_cold and on some ss_cold mismatch samples gmin
-stepping is still needed, which is the largest part of the sign-off time. The start-up bench has no
-nodeset, so that it still starts from the state a supply ramp gives.
+iteration then converges in about 0.1 s at tt (the same timed deck). At ff_cold and on some ss_cold
+mismatch samples gmin stepping was still needed. The start-up bench has no nodeset of its own, so
+that it still starts from the state a supply ramp gives.
+
+Extracted core fell back to a transient operating point
+-------------------------------------------------------
+
+With the extracted amplifier, the headroom bench at ff_cold stopped: dynamic gmin, true gmin and
+source stepping all failed, and ngspice took the transient fallback that the benches refuse. At
+ss_cold every one of the 97 operating points of a phase run needed true gmin stepping, and one
+corner took 12 minutes (phase bench, ss_cold, extracted amplifier).
+
+Cause: not the amplifier's inner nodes. Nodesets on all 22 of them, at the values of the solved
+operating point, changed nothing (attempt 1, a deck cut from the ff_cold headroom run). Nodesets on
+groups of nodes, again at solved values, showed that the summing nodes, the bias lines and the I and Q
+nodes are what direct iteration cannot find (attempt 2, the same deck and the ss_cold phase deck).
+A shunt of 1e12 Ohm on every node let source stepping finish but saved no time (attempt 3).
+
+Fix: bilrot_core sets nodesets on the summing nodes, the amplifier inputs, the outputs, vcm, the
+loop-break pins and the three bias lines, and bilrot_core_frame on the I and Q nodes. Every operating
+point at ss_cold then converges directly (four ``op`` commands in 5 s against 35 s), and those at
+ff_cold need one dynamic gmin stepping, which completes. The start-up bench starts from a supply of
+0 V, where these nodesets do not change the solution.
+
+Amplifier headroom at crossed corners
+-------------------------------------
+
+At fs, 1.62 V, 85 C the cmfb pair sat 112 mV inside triode, and the vcm buffer and the input pair
+were short of saturation as well. vcm then followed the driver's common mode (vcm_shift 19.8 mV
+against 5). At fs, 1.98 V, 85 C and ff, 1.62 V, 85 C the cmfb pair was 10 to 28 mV short (headroom
+and vcm benches, design runs at the crossings, schematic, doc/crossings.rst).
+
+Cause: the kit's fs corner lowers the PMOS lvt threshold by about 155 mV while it raises the NMOS
+threshold. The lvt pairs' sources fall, while their drains sit at NMOS gate-source voltages that
+rise.
+
+Fix, in five steps, each checked with the headroom bench at all 30 crossings:
+
+- Cmfb diodes and steered loads three times wider (12 um and 12.75 um at L 4), which lowers cmd by
+  about 0.1 V. The cmfb pair cleared, and the input pair became the worst at 38 mV.
+- Buffer mirror and output device changed to nfet_01v8_lvt. The buffer pair still lacked 50 mV.
+- Second stage doubled to 60 um. The input pair cleared, but the fixed loads at sf, 1.98 V, 85 C with
+  high resistors fell to 18 mV, because s1p moved down with the second stage's Vgs.
+- Fixed loads 50 % wider (33 units, Vdsat 0.14 V) and the second stage at 42 um, so that s1p sits
+  between both limits. The least margin was then 46 mV, on the buffer pair.
+- A buffer pair twice as wide made it worse (25 mV), because its Vsg fell faster than its Vdsat.
+  A narrower pair (8 um) with a mirror twice as wide gave 60 mV at the worst crossing and 117 mV at
+  the worst locked corner (ss_cold).
+
+The three crossings that failed stay in signoff/bilrot_crossed.toml.
+
+vcm buffer loop short of margin
+-------------------------------
+
+The first vcm loop bench with double injection read 48.8 deg at ff_hot, code 8, against the row's
+45 (vcm_loop bench, schematic).
+
+Cause: at code 8 the parked I legs hang the 53 pF I nodes behind 1.75 kOhm on vcm, which adds a
+pole and a zero near 2 MHz, where the buffer crosses over.
+
+Fix: the buffer's Miller capacitor went from 1.6 to 2.5 pF, which gave 52.1 deg on the schematic.
+The extracted amplifier reads 49.0 deg at ff_hot (vcm_loop bench, extracted), which meets the row
+with little to spare.
+
+Layout DRC at the tap ring corners
+----------------------------------
+
+The first layout failed KLayout's licon.2 at every tap ring corner (``signoff run
+signoff/bilrot_ota.toml --only drc``).
+
+Cause: the contacts of the horizontal and vertical sides of each ring met at its corners.
+
+Fix: the contact rows of each side start 0.6 um from the corner.
+
+Layout DRC on dummy gates
+-------------------------
+
+Magic and KLayout flagged an mcon with no met1 above it on every dummy gate (met1.4 and m1.4).
+
+Cause: the dummy gates were tied to their rail through an mcon that had no metal.
+
+Fix: dummy gates are joined to their rail in li alone.
+
+LVS after schematic changes
+---------------------------
+
+LVS failed several times while the amplifier was resized for headroom (M5 and M6, M7 and M8, M11 and
+M12, M20 and M21, M22 and M23, M25 to M27, C6).
+
+Cause: the layout script's device table lagged the schematic.
+
+Fix: the table was brought back in line after each change, and LVS in
+``signoff run signoff/bilrot_ota.toml`` holds the two together.
+
+Planted layout fault that shorted the capacitors
+-------------------------------------------------
+
+The first planted layout fault swapped the top-plate nets of the Miller capacitors, and the script
+then drew a met4 tab across the capacitor column that shorted both top plates.
+
+Cause: the n side had no track on the left for the tab to reach.
+
+Fix: the script stops when a capacitor net has no track on the side that the capacitor faces, and the
+planted fault is now a slip in the pattern of the third fixed-load row, which LVS catches.
+
+Loop control lines that read the wrong plot
+-------------------------------------------
+
+The shared loop-gain lines failed with "no such variable" when they read the voltage-injection result
+back from its plot.
+
+Cause: ngspice reads the dot in ``$loop_vplot.loop_tv`` as part of the variable's name.
+
+Fix: the reference is written ``{$loop_vplot}.loop_tv``.
 
 Load mirror ratio lost across model bins
 ----------------------------------------
@@ -59,7 +170,8 @@ schematic, a design run not kept as a bench).
 Cause: sky130 picks its model bin by total width, and the one-unit replica and the 22-unit loads
 fell into different bins.
 
-Fix: the replica is two 4 um fingers (8 um), in the same bin as the loads.
+Fix: the replica is built of the loads' 4 um fingers (two at first, three since the loads grew to 33),
+so that it falls in the same bin as the loads.
 
 Amplifier noise from its loads
 ------------------------------
