@@ -21,10 +21,10 @@ TRIM_MID = 8
 FREQ = 2e6
 
 # Phase of the path from source to output apart from the I lowpass, at code 0 on a tt die at 27 C:
-# the 500 Ohm source sides against the network's input (-14 deg) and the closed-loop lag (-11.5 deg).
-# The feedback legs cross over (out_p to sum_n), so the path does not invert. Dies whose R and C
-# move together keep the source term within 0.3 deg of this.
-AMPLIFIER_PHASE_DEG = -25.5
+# the 500 Ohm source sides against the network's input, which trim code 8 loads with seven
+# pulled-down highpass units, and the closed-loop lag. The feedback legs cross over (out_p to sum_n),
+# so the path does not invert. The five corners read from -27.8 to -31.5 deg.
+AMPLIFIER_PHASE_DEG = -29.9
 
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such command|unable to open|could not find|too (few|many) parameters|undefined parameter|"
@@ -189,35 +189,56 @@ def ac_response(conditions, name, codes, trim_code, vdd, temp=None, cm_offset=0.
 
     With probe_leg, also the unit leg's Ron and Ru at the last code, as (responses, (ron, ru)).
     """
+    found = ac_sweeps(conditions, name, codes, [trim_code], vdd, temp, cm_offset, probe_leg)
+    return (found[0][trim_code], found[1]) if probe_leg else found[trim_code]
+
+
+def ac_sweeps(conditions, name, codes, trim_codes, vdd, temp=None, cm_offset=0.0, probe_leg=False, minutes=20):
+    """Complex gains as ac_response, for each trim code in turn within one ngspice run, as {trim code: responses}.
+
+    The last trim code is left applied, so a leg probe sees it.
+    """
+    if not trim_codes or len(set(trim_codes)) != len(trim_codes):
+        raise SimulationError(f"trim codes {trim_codes!r} must be distinct and at least one")
     control = []
     if temp is not None:
         control.append(f"option temp={temp}")
     control.append(f"alter vsup dc={vdd}")
-    control += alter_trim(trim_code, vdd)
-    for code in codes:
-        control += alter_code(code, vdd)
-        control.append(f"ac lin 1 {FREQ:g} {FREQ:g}")
-        control += echo_point("ac", "real(v(out_p)-v(out_n))", "imag(v(out_p)-v(out_n))")
-        control.append("destroy all")
+    for trim_code in trim_codes:
+        control += alter_trim(trim_code, vdd)
+        for code in codes:
+            control += alter_code(code, vdd)
+            control.append(f"ac lin 1 {FREQ:g} {FREQ:g}")
+            control += echo_point("ac", "real(v(out_p)-v(out_n))", "imag(v(out_p)-v(out_n))")
+            control.append("destroy all")
     if probe_leg:
         control += leg_probe()
-    output = run(conditions, name, deck(conditions, name, static_circuit(conditions.vdd, cm_offset=cm_offset), control))
-    responses = [complex(real, imag) for real, imag in points(output, "ac", len(codes))]
+    circuit = static_circuit(conditions.vdd, cm_offset=cm_offset)
+    output = run(conditions, name, deck(conditions, name, circuit, control), minutes)
+    pairs = points(output, "ac", len(codes) * len(trim_codes))
+    responses = [complex(real, imag) for real, imag in pairs]
+    found = {trim_code: responses[index * len(codes):(index + 1) * len(codes)] for index, trim_code in enumerate(trim_codes)}
     if not probe_leg:
-        return responses
+        return found
     (ru, gds), = points(output, "leg", 1)
     if ru <= 0 or gds <= 0:
         raise SimulationError(f"unit leg probe gave Ru {ru} and gds {gds}")
-    return responses, (1 / gds, ru)
+    return found, (1 / gds, ru)
+
+
+def measure_trim(conditions, cm_offset=0.0):
+    """Measure codes 0 and 8 at 27 C and 1.8 V on this sample, as a tester does, and return the trim code and position."""
+    h0, h8 = ac_response(conditions, "trim", [0, 8], TRIM_MID, TRIM_VDD, TRIM_TEMP, cm_offset)
+    records = [trim.Record(code, TRIM_MID, abs(h), math.degrees(cmath.phase(h))) for code, h in ((0, h0), (8, h8))]
+    position = trim.trim_position(records, phase_offset_deg=AMPLIFIER_PHASE_DEG)
+    code = trim.code_for_position(position)
+    print(f"trim: |H8|/|H0| = {abs(h8) / abs(h0):.4f}, position {position:.2f}, code {code}", flush=True)
+    return code, position
 
 
 def trim_die(conditions, cm_offset=0.0):
     """Measure codes 0 and 8 at 27 C and 1.8 V on this sample, as a tester does, and pick the trim code."""
-    h0, h8 = ac_response(conditions, "trim", [0, 8], TRIM_MID, TRIM_VDD, TRIM_TEMP, cm_offset)
-    records = [trim.Record(code, TRIM_MID, abs(h), math.degrees(cmath.phase(h))) for code, h in ((0, h0), (8, h8))]
-    code = trim.pick_code(records, phase_offset_deg=AMPLIFIER_PHASE_DEG)
-    print(f"trim: |H8|/|H0| = {abs(h8) / abs(h0):.4f}, code {code}", flush=True)
-    return code
+    return measure_trim(conditions, cm_offset)[0]
 
 
 def report_worst(figure, values, trim_code):

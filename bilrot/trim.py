@@ -7,9 +7,14 @@ from dataclasses import dataclass
 from bilrot.measure import scalar, wrap_deg
 
 TRIM_CODES = 16
-CAP_BASE = 0.77
-CAP_STEP = 0.038
+CAP_BASE = 0.71
+CAP_STEP = 0.045
 MEASURE_TRIM_CODE = 8
+
+# Aim |H8|/|H0| below 1. At a loop gain of about 5 at 2 MHz the summing nodes carry signal and selected
+# legs load I and Q unlike parked ones, so the 32-code .ac at tt has its least rms error near this ratio.
+TARGET_RATIO = 0.98
+
 PHASE_CODES = (0, 8)
 QUADRATURE_DEG = 90.0
 QUADRATURE_TOL_DEG = 10.0
@@ -83,25 +88,49 @@ def _check_record(record, trim_code):
     return amplitude, phase
 
 
-def code_for_ratio(ratio, trim_code=MEASURE_TRIM_CODE):
-    """Pick the trim code whose capacitance makes omega R C equal to 1."""
+def position_for_ratio(ratio, trim_code=MEASURE_TRIM_CODE):
+    """Unrounded trim position that brings the ratio measured at trim_code to TARGET_RATIO."""
     ratio = _finite(ratio, "ratio")
     if ratio <= 0.0:
         raise TrimError(f"ratio {ratio} must be above zero")
-    wanted = capacitance(trim_code) / ratio
-    position = (wanted - CAP_BASE) / CAP_STEP
+    wanted = capacitance(trim_code) * TARGET_RATIO / ratio
+    return (wanted - CAP_BASE) / CAP_STEP
 
-    # Clamp within one step of either end, refuse beyond
-    if position < -1.0 or position > TRIM_CODES:
+
+def code_for_position(position):
+    """Nearest trim code, refusing a position whose nearest code lies outside 0..15."""
+    position = _finite(position, "trim position")
+    if not -0.5 <= position <= TRIM_CODES - 0.5:
+        wanted = CAP_BASE + CAP_STEP * position
         raise TrimError(
-            f"ratio {ratio:.4f} asks for C/C_nom = {wanted:.3f}, more than one step outside "
-            f"{capacitance(0):.3f} to {capacitance(TRIM_CODES - 1):.3f}"
+            f"trim position {position:.2f} (C/C_nom = {wanted:.3f}) is beyond the range of codes 0 to "
+            f"{TRIM_CODES - 1} ({capacitance(0):.3f} to {capacitance(TRIM_CODES - 1):.3f})"
         )
-    return min(range(TRIM_CODES), key=lambda code: abs(capacitance(code) - wanted))
+    return min(range(TRIM_CODES), key=lambda code: abs(code - position))
 
 
-def pick_code(records, *, phase_offset_deg=PHASE_OFFSET_DEG, tol_deg=PHASE_TOL_DEG):
-    """Return the trim code from the code 0 and code 8 records taken at trim code 8."""
+def code_for_ratio(ratio, trim_code=MEASURE_TRIM_CODE):
+    return code_for_position(position_for_ratio(ratio, trim_code))
+
+
+def trim_loss(errors, pick):
+    """rms error of the picked trim code minus the least over the codes compared, from {trim code: rms error}."""
+    if not isinstance(errors, dict) or not errors:
+        raise TrimError(f"expected rms errors by trim code, got {errors!r}")
+    values = {}
+    for code, error in errors.items():
+        _integer(code, "trim code")
+        values[code] = _finite(error, f"rms error of trim code {code}")
+        if values[code] < 0.0:
+            raise TrimError(f"rms error of trim code {code} is {values[code]}, it cannot be negative")
+    _integer(pick, "picked trim code")
+    if pick not in values:
+        raise TrimError(f"the picked code {pick!r} is not among the codes compared, {sorted(values)}")
+    return values[pick] - min(values.values())
+
+
+def trim_position(records, *, phase_offset_deg=PHASE_OFFSET_DEG, tol_deg=PHASE_TOL_DEG):
+    """Unrounded trim position from the code 0 and code 8 records taken at trim code 8."""
     phase_offset_deg = _finite(phase_offset_deg, "phase_offset_deg")
     tol_deg = _finite(tol_deg, "tol_deg")
     if tol_deg <= 0.0:
@@ -131,4 +160,9 @@ def pick_code(records, *, phase_offset_deg=PHASE_OFFSET_DEG, tol_deg=PHASE_TOL_D
             f"{wrap_deg(expected):.1f} deg, off by {deviation:.1f} deg (limit {tol_deg:.1f})"
         )
 
-    return code_for_ratio(ratio)
+    return position_for_ratio(ratio)
+
+
+def pick_code(records, *, phase_offset_deg=PHASE_OFFSET_DEG, tol_deg=PHASE_TOL_DEG):
+    """Return the trim code from the code 0 and code 8 records taken at trim code 8."""
+    return code_for_position(trim_position(records, phase_offset_deg=phase_offset_deg, tol_deg=tol_deg))

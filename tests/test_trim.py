@@ -11,7 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bilrot.trim import Record, TrimError, capacitance, code_for_ratio, pick_code  # noqa: E402
+from bilrot.trim import (Record, TrimError, capacitance, code_for_position, code_for_ratio, pick_code,  # noqa: E402
+                         trim_loss, trim_position)
 from bilrot.weights import TABLE  # noqa: E402
 
 MISSES = ROOT / "tests" / "cases" / "trim_listed_misses.txt"
@@ -38,8 +39,8 @@ def die(omega_rc_nom, trim_code=8, amplifier_deg=180.0, recorded_trim=None):
 
 
 def omega_rc_for(position):
-    """omega R C_nom of a die whose ideal trim lands at this code position."""
-    return 1.0 / (0.77 + 0.038 * position)
+    """omega R C_nom of a die whose ideal trim lands at this code position, for a target ratio of 0.98."""
+    return 0.98 / (0.71 + 0.045 * position)
 
 
 def scaled(records, code, factor):
@@ -71,26 +72,44 @@ def test_rounding_between_codes():
     print("known answer: positions 5.4, 5.6 and 11.45 pick 5, 6 and 11")
 
 
+def test_unrounded_position():
+    for position in (-0.3, 2.25, 7.5, 14.8):
+        assert trim_position(die(omega_rc_for(position))) == pytest.approx(position, abs=1e-9)
+    print("known answer: positions -0.3, 2.25, 7.5 and 14.8 read back unrounded")
+
+
 def test_nominal_die():
-    # omega R C_nom = 1 needs C = C_nom, between codes 6 (0.998) and 7 (1.036)
+    # omega R C_nom = 1 aims at C = 0.98 C_nom, which is code 6 exactly
+    assert trim_position(die(1.0)) == pytest.approx(6.0, abs=1e-9)
     assert pick_code(die(1.0)) == 6
-    assert code_for_ratio(capacitance(8)) == 6
-    print("known answer: omega R C_nom = 1 picks code 6")
+    print("known answer: omega R C_nom = 1 lands on position 6.0")
+
+
+def test_target_ratio():
+    # A die already at the target ratio at trim code 8 keeps code 8
+    assert code_for_ratio(0.98) == 8
+    assert code_for_ratio(0.98 * capacitance(8) / capacitance(3)) == 3
+    assert code_for_ratio(1.04) == 7
+    assert code_for_ratio(0.93) == 9
+    print("known answer: ratio 0.98 at code 8 keeps code 8, ratios 1.04 and 0.93 pick codes 7 and 9")
 
 
 def test_range_ends():
     assert pick_code(die(omega_rc_for(0))) == 0
     assert pick_code(die(omega_rc_for(15))) == 15
-    assert pick_code(die(omega_rc_for(-0.9))) == 0
-    assert pick_code(die(omega_rc_for(15.9))) == 15
-    print("range: codes 0 and 15 picked, within one step clamped to 0 and 15")
+    assert pick_code(die(omega_rc_for(-0.45))) == 0
+    assert pick_code(die(omega_rc_for(15.45))) == 15
+    print("range: positions -0.45 and 15.45 round to codes 0 and 15")
 
 
 def test_range_refused():
-    for position in (-1.2, 16.2, -5.0, 25.0):
-        with pytest.raises(TrimError, match="more than one step"):
+    for position in (-0.55, 15.55, -1.2, 16.2, -5.0, 25.0):
+        with pytest.raises(TrimError, match="beyond the range"):
             pick_code(die(omega_rc_for(position)))
-    print("range: more than one step beyond either end refused")
+    for position in (-0.51, 15.51, math.nan):
+        with pytest.raises(TrimError):
+            code_for_position(position)
+    print("range: positions beyond either end refused, not clamped")
 
 
 def test_record_order_and_wrap():
@@ -245,6 +264,28 @@ def test_phase_check_tolerance():
     print("phase check: 5.5 deg accepted, 6.5 deg refused on either side, keywords honoured")
 
 
+# Loss of the pick against its neighbours
+def test_trim_loss_known_answer():
+    assert trim_loss({5: 0.80, 6: 0.60, 7: 0.70}, 5) == pytest.approx(0.20)
+    assert trim_loss({5: 0.80, 6: 0.60, 7: 0.70}, 6) == 0.0
+    assert trim_loss({7: 0.70, 6: 0.60, 5: 0.80}, 7) == pytest.approx(0.10)
+    assert trim_loss({15: 1.44, 14: 0.90}, 15) == pytest.approx(0.54)
+    assert trim_loss({14: 0.90, 15: 1.44}, 14) == 0.0
+    print("trim loss: 0.20, 0, 0.10 deg against three codes, 0.54 and 0 at the top end")
+
+
+def test_trim_loss_refused():
+    errors = {5: 0.80, 6: 0.60, 7: 0.70}
+    for bad in (None, {}, [0.8, 0.6, 0.7], {5: 0.8, 6: math.nan}, {5: 0.8, 6: None}, {5: 0.8, 6: -0.1},
+                {5.0: 0.8, 6: 0.6}):
+        with pytest.raises(TrimError):
+            trim_loss(bad, 6)
+    for pick in (4, None, "6", True):
+        with pytest.raises(TrimError):
+            trim_loss(errors, pick)
+    print("trim loss: missing, empty, not finite, negative and mislabelled errors refused")
+
+
 # Listed misses
 @pytest.mark.xfail(strict=True, reason="the pins were at 0 but the records say 8, and both records agree with each other")
 def test_miss_trim_pins_zero_recorded_as_8():
@@ -261,7 +302,7 @@ def test_miss_code_8_read_1db_high():
         pick_code(records)
 
 
-@pytest.mark.xfail(strict=True, reason="5 deg of amplifier lag left out of phase_offset_deg eats the 7.7 deg "
+@pytest.mark.xfail(strict=True, reason="5 deg of amplifier lag left out of phase_offset_deg eats the 7.4 deg "
                    "the 3 dB error gives at the code 15 end")
 def test_miss_code_8_3db_with_unmodelled_lag():
     records = scaled(die(omega_rc_for(15), amplifier_deg=175.0), 8, DB3)
