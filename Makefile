@@ -14,8 +14,10 @@ include mk/layout.mk
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration, then fail if any did
 signoff: all
-	signoff run signoff/bilrot.toml
+	status=0; for config in signoff/bilrot.toml signoff/bilrot_ota.toml signoff/bilrot_crossed.toml; do \
+	  signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 

@@ -4,6 +4,7 @@ bilrot start-up
 .include ../spice/bilrot_core.spice
 .include source.spice
 .include pins.spice
+.options klu
 .param tramp=1u hold=0
 vsup vdd 0 pwl(0 0 {tramp} {vdd} 1 {vdd})
 xdut in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0 i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0

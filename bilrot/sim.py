@@ -126,8 +126,12 @@ def alter_trim(code, vdd):
     return [f"alter v{pin} dc={level:.4g}" for pin, level in trim_levels(code, vdd).items()]
 
 
-def deck(conditions, title, circuit, control, options="reltol=1e-4"):
-    """A deck on the sign-off header and netlist, with its own control block."""
+def deck(conditions, title, circuit, control, options="reltol=1e-4 klu"):
+    """A deck on the sign-off header and netlist, with its own control block.
+
+    KLU solves the extracted core two to three times faster than Sparse, but breaks .noise, so a noise
+    deck passes its own options.
+    """
     lines = [f"* {title}", f".include {conditions.header}", f".include {conditions.netlist}", *circuit]
     if options:
         lines.append(f".options {options}")
