@@ -80,20 +80,14 @@ CODE_PINS = ["i_sign", "i_mag_3", "i_mag_2", "i_mag_1", "i_mag_0", "q_sign", "q_
 TRIM_PINS = ["trim_3", "trim_2", "trim_1", "trim_0"]
 
 
-def bias_vsg(temp):
-    """First guess at the Vsg of the bias diodes, for the core's nodesets (1.17 V at 27 C at every process)."""
-    return 1.17 - 1.4e-3 * (temp - 27.0)
-
-
-def static_circuit(vdd, temp, cm_offset=0.0, signal=f"dc 0 ac 1 sin(0 0.05 {FREQ:g})"):
+def static_circuit(vdd, cm_offset=0.0, signal=f"dc 0 ac 1 sin(0 0.05 {FREQ:g})"):
     """The core between its bench source and loads, with every digital pin held by a source at code 0 and mid trim.
 
     Every run of one bench writes this same netlist, so that a mismatch sample stays the same die, and its
-    control block alters the pins. temp is the corner's, also in the trim run at 27 C, for that reason.
+    control block alters the pins.
     """
     levels = code_levels(0, vdd) | trim_levels(TRIM_MID, vdd)
-    device = ("xdut in_p in_n out_p out_n vcm iref " + " ".join(TRIM_PINS + CODE_PINS)
-              + f" vdd 0 bilrot_core bias_vsg={bias_vsg(temp):.3f}")
+    device = "xdut in_p in_n out_p out_n vcm iref " + " ".join(TRIM_PINS + CODE_PINS) + " vdd 0 bilrot_core"
     lines = [f".include {CORE}", *surroundings(vdd, device, signal, cm_offset)]
     lines += [f"v{pin} {pin} 0 dc {levels[pin]:.4g}" for pin in TRIM_PINS + CODE_PINS]
     return lines
@@ -223,7 +217,7 @@ def ac_sweeps(conditions, name, codes, trim_codes, vdd, temp=None, cm_offset=0.0
             control.append("destroy all")
     if probe_leg:
         control += leg_probe()
-    circuit = static_circuit(conditions.vdd, conditions.temp, cm_offset=cm_offset)
+    circuit = static_circuit(conditions.vdd, cm_offset=cm_offset)
     output = run(conditions, name, deck(conditions, name, circuit, control), minutes)
     pairs = points(output, "ac", len(codes) * len(trim_codes))
     responses = [complex(real, imag) for real, imag in pairs]

@@ -4,19 +4,17 @@
 * common-mode loop between cm_sense and cm_gate, and the vcm buffer's loop between vcm and vcm_fb
 .subckt bilrot_core_open in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
 + i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0
-+ sum_p sum_n ota_inp ota_inn vcm_fb cm_sense cm_gate vdd vss params: bias_vsg=1.17
++ sum_p sum_n ota_inp ota_inn vcm_fb cm_sense cm_gate vdd vss
 xframe in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
 + i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0
 + sum_p sum_n ib1 ib2 ibc vdd vss bilrot_core_frame
 xota ota_inp ota_inn out_p out_n vcm vcm_fb cm_sense cm_gate ib1 ib2 ibc vdd vss bilrot_ota
 * first guess at the operating point
 * Without it most operating points of the extracted core need gmin stepping, and at ff_cold they
-* fall back to a transient. bias_vsg is the Vsg of the bias diodes, 1.17 V at 27 C. It falls by about
-* 1.4 mV/K, and a guess 0.1 V off costs a gmin stepping on most mismatch samples, so a bench that
-* knows its temperature passes it.
+* fall back to a transient. The bias values hold within 0.1 V over the corners.
 .nodeset v(sum_p)={vdd/3} v(sum_n)={vdd/3} v(ota_inp)={vdd/3} v(ota_inn)={vdd/3} v(out_p)={vdd/3} v(out_n)={vdd/3}
 + v(vcm)={vdd/3} v(vcm_fb)={vdd/3} v(cm_sense)={vdd/3} v(cm_gate)={vdd/3}
-+ v(ib1)={vdd-bias_vsg} v(ib2)={vdd-bias_vsg} v(ibc)={vdd-bias_vsg+0.05}
++ v(ib1)={vdd-1.17} v(ib2)={vdd-1.17} v(ibc)={vdd-1.12}
 .ends bilrot_core_open
 
 * Everything but the summing amplifier
@@ -64,8 +62,8 @@ cwbc ibc vss 30f
 .ends bilrot_core_frame
 
 .subckt bilrot_core in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
-+ i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0 vdd vss params: bias_vsg=1.17
++ i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0 vdd vss
 xopen in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
 + i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0
-+ sum_p sum_n sum_p sum_n vcm cm_sense cm_sense vdd vss bilrot_core_open bias_vsg={bias_vsg}
++ sum_p sum_n sum_p sum_n vcm cm_sense cm_sense vdd vss bilrot_core_open
 .ends bilrot_core

@@ -71,8 +71,8 @@ def main():
             control += sim.echo_point(f"d{code}_{index}", f"{device.probe}[vds]", f"{device.probe}[vdsat]",
                                       f"{device.probe}[id]")
         control.append("destroy all")
-    circuit = sim.static_circuit(conditions.vdd, conditions.temp)
-    output = sim.run(conditions, "headroom", sim.deck(conditions, "headroom", circuit, control))
+    output = sim.run(conditions, "headroom", sim.deck(conditions, "headroom", sim.static_circuit(conditions.vdd),
+                                                      control))
 
     # Least margin of drain-source voltage above saturation
     margins = []

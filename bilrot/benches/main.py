@@ -47,10 +47,9 @@ def logic_sources(codes, vdd):
     return lines
 
 
-def circuit(vdd, temp, codes, trim, cm_offset):
+def circuit(vdd, codes, trim, cm_offset):
     device = ("xdut in_p in_n out_p out_n vcm iref " + " ".join(sim.TRIM_PINS)
-              + " clk rst_n load phase_4 phase_3 phase_2 phase_1 phase_0 vdd 0 bilrot_chip"
-              + f" bias_vsg={sim.bias_vsg(temp):.3f}")
+              + " clk rst_n load phase_4 phase_3 phase_2 phase_1 phase_0 vdd 0 bilrot_chip")
     lines = [f".include {sim.CORE}", f".include {sim.CHIP}", f".include {sim.CTRL}",
              *sim.surroundings(vdd, device, f"dc 0 sin(0 {SIGNAL_PEAK} {sim.FREQ:g})", cm_offset)]
     lines += [f"v{pin} {pin} 0 dc {level:.4g}" for pin, level in sim.trim_levels(trim, vdd).items()]
@@ -75,8 +74,7 @@ def main():
         f"tran 5n {stop:.6g} 0 10n",
         f"wrdata {data} v(out_p)-v(out_n) v(sig)",
     ]
-    lines = circuit(conditions.vdd, conditions.temp, codes, trim, arguments.cm_offset)
-    text = sim.deck(conditions, "bilrot main function", lines, control)
+    text = sim.deck(conditions, "bilrot main function", circuit(conditions.vdd, codes, trim, arguments.cm_offset), control)
     sim.run(conditions, "main", text, minutes=40)
 
     # Take each code's phasor over whole periods
