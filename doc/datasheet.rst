@@ -146,10 +146,53 @@ Trim procedure
 
 A tester measures the differential output phasor at 2 MHz against the source, at 27 C and 1.8 V,
 with the trim pins at code 8, for phase codes 0 and 8. Code 0 passes I alone and code 8 passes Q
-alone, so the amplitude ratio r = abs(H(8))/abs(H(0)) equals omega R C at trim code 8. The
-designed capacitance of trim code n is C(n) = (0.77 + 0.038 n) Cnom. The procedure
-(``bilrot.trim.pick_code``) picks the code whose C(n) is nearest C(8)/r, which makes omega R C equal
-to 1.
+alone, so the amplitude ratio r = abs(H(8))/abs(H(0)) is omega R C at trim code 8 to within a few
+percent. The designed capacitance of trim code n is C(n) = (0.71 + 0.045 n) Cnom, a step of 4.5 %.
+The procedure (``bilrot.trim.pick_code``) computes the unrounded position p at which the ratio would
+reach its target of 0.98, p = (0.98 C(8)/r - 0.71 Cnom)/(0.045 Cnom), and picks the nearest code.
+
+The target is below 1 because the amplifier's loop gain at 2 MHz is only about 5. The summing nodes
+then carry signal, and the selected legs load I and Q unlike the parked ones, so the least rms error
+over the 32 codes lies at a ratio of 0.98 (32-code .ac at tt over trim codes 0 to 11, fitted
+through the three codes around the minimum: 0.981 with the extracted amplifier).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim code
+     - C/Cnom
+   * - 0
+     - 0.710
+   * - 1
+     - 0.755
+   * - 2
+     - 0.800
+   * - 3
+     - 0.845
+   * - 4
+     - 0.890
+   * - 5
+     - 0.935
+   * - 6
+     - 0.980
+   * - 7
+     - 1.025
+   * - 8
+     - 1.070
+   * - 9
+     - 1.115
+   * - 10
+     - 1.160
+   * - 11
+     - 1.205
+   * - 12
+     - 1.250
+   * - 13
+     - 1.295
+   * - 14
+     - 1.340
+   * - 15
+     - 1.385
 
 Each record carries its phase code, the trim code that was applied, the amplitude and the phase.
 The procedure refuses a set of records in which:
@@ -158,15 +201,49 @@ The procedure refuses a set of records in which:
 - a phase code other than 0 and 8, or a trim code other than 8, was applied,
 - an amplitude is zero or negative,
 - the phase difference, wrapped to (-180, 180] deg, is outside 90 +/- 10 deg,
-- the ratio asks for a code more than one step outside 0 to 15 (within one step it is clamped),
-- the phase of H(0) is more than 6 deg from the phase that r predicts, -atan(r/2) - 25.5 deg.
+- the position lies beyond the range, below -0.5 or above 15.5, so that the nearest code is not a code,
+- the phase of H(0) is more than 6 deg from the phase that r predicts, -atan(r/2) - 29.9 deg.
 
 The last check catches an amplitude read 3 dB off on one record (an rms value taken as a peak),
-which two records cannot otherwise reveal. The -25.5 deg term is the phase of the source against
-the network's input impedance and the closed-loop lag of the amplifier, taken from the phase bench
-at tt. Three garbles are known to pass and are kept as listed misses in the trim tests: trim pins
-left at 0 while the records say 8, a 1 dB error on one amplitude, and a 3 dB error on a die whose
-amplifier phase is more than about 2 deg from the designed one.
+which two records cannot otherwise reveal. The -29.9 deg term is the phase of the source against the
+network's input impedance, with the off trim units loading it, plus the closed-loop lag of the
+amplifier, taken from the trim measurement at tt. The five corners read -27.8 to -31.5 deg. Three
+garbles are known to pass and are kept as listed misses in the trim tests: trim pins left at 0 while
+the records say 8, a 1 dB error on one amplitude, and a 3 dB error on a die whose amplifier phase is
+more than about 1.4 deg from the designed one.
+
+Every corner and every ss_cold mismatch sample lands at least one code inside both ends of the range
+(phase bench, extracted amplifier):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Position
+     - Code
+   * - tt
+     - 6.22
+     - 6
+   * - ss_cold
+     - 13.45
+     - 13
+   * - ss_hot
+     - 1.64
+     - 2
+   * - ff_cold
+     - 1.37
+     - 1
+   * - ff_hot
+     - 13.02
+     - 13
+   * - 40 samples at ss_cold
+     - 13.13 to 13.69
+     - 13 or 14
+
+The trim is held over supply and temperature. At the hot and cold corners a neighbouring code beats
+the pick by 0.24 to 0.56 deg, because the network's RC drifts by about 0.7 of a step between 27 C and
+either end of the temperature range. The project's row for that loss (0.15 deg) is not met and stands
+in signoff/pending. The rms error and gain spread rows are met at every corner with the pick.
 
 Curves
 ------

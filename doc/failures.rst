@@ -62,12 +62,18 @@ operating point, changed nothing (attempt 1, a deck cut from the ff_cold headroo
 groups of nodes, again at solved values, showed that the summing nodes, the bias lines and the I and Q
 nodes are what direct iteration cannot find (attempt 2, the same deck and the ss_cold phase deck).
 A shunt of 1e12 Ohm on every node let source stepping finish but saved no time (attempt 3).
+``noopiter`` halved the time at ff_cold but made ss_cold seven times slower (attempt 4). A guess at
+the bias lines that follows temperature let one slow ss_cold sample converge directly, but not four
+others, and was taken back (attempt 5, decks cut from the phase runs of those samples).
 
 Fix: bilrot_core sets nodesets on the summing nodes, the amplifier inputs, the outputs, vcm, the
 loop-break pins and the three bias lines, and bilrot_core_frame on the I and Q nodes. Every operating
-point at ss_cold then converges directly (four ``op`` commands in 5 s against 35 s), and those at
-ff_cold need one dynamic gmin stepping, which completes. The start-up bench starts from a supply of
-0 V, where these nodesets do not change the solution.
+point at the ss_cold corner then converges directly (four ``op`` commands in 5 s against 35 s), and
+those at ff_cold need one dynamic gmin stepping, which completes. KLU as the solver halves the time of
+each remaining stepping (every deck but the noise bench, where KLU is known to break .noise). About
+half of the ss_cold mismatch samples still need gmin stepping at most codes, which makes them five to
+ten times slower than the others, and is the largest part of the sign-off time. The start-up bench
+starts from a supply of 0 V, where these nodesets do not change the solution.
 
 Amplifier headroom at crossed corners
 -------------------------------------
@@ -208,3 +214,34 @@ have.
 Fix: the lowpass trim units are 2 % larger than the highpass units. In an .ac test of the network
 alone, loaded by both DACs (a design run, not kept as a bench), Q stays within 0.08 deg of 90 deg over
 every code and corner.
+
+Trim loss at the hot and cold corners
+-------------------------------------
+
+With the trim aimed at abs(H8)/abs(H0) = 0.98, the pick loses 0.42 deg at ss_cold, 0.53 at ss_hot,
+0.56 at ff_cold and 0.24 at ff_hot against the better of its two neighbouring codes, and nothing at tt
+(phase bench at the five corners, extracted amplifier). The row of the project's own allows 0.15.
+
+Cause: the trim is taken at 27 C and held. The poly resistors move the network's RC by +3 % at 85 C and
+by -3.4 % at -40 C, 0.7 of a 4.5 % step, so at those temperatures the code below or above the pick
+can be better. The aim itself holds: on the ss_hot die at 27 C and 1.8 V the pick (code 2, 0.70 deg)
+beats codes 1 (1.01 deg) and 3 (1.62 deg) (a scratch command bench on the schematic amplifier, not
+kept).
+
+Fix: none yet, and the row stands in signoff/pending. This is one recorded attempt (the target taken
+from the circuit). A smaller temperature drift of the network's RC is the way left open. Every
+phase and spread row is met at every corner (rms error at most 1.18 deg).
+
+Phase lag from the highpass pull-downs
+--------------------------------------
+
+With the pull-downs on the highpass trim nodes, the phase of H(0) in the trim measurement at tt moved
+4.4 deg below the value that the procedure's phase check expected (trim deck of the phase bench at
+tt).
+
+Cause: the pulled-down units of the bits that are off at trim code 8 now load the input, which adds lag
+to the measured H(0).
+
+Fix: the rest-of-path phase in the procedure is now -29.9 deg, the tt value; the five corners read
+-27.8 to -31.5 deg, well inside the check's 6 deg.
+
