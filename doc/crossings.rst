@@ -57,7 +57,57 @@ ff 1.62 V 85 C   high      -28              3.4               79        1.58    
 
 The first circuit failed at three crossings, each on the cmfb pair, and at fs, 1.62 V, 85 C also on
 vcm (rows C1 to C3 of the design review). After the headroom fix (doc/failures.rst, "Amplifier
-headroom at crossed corners") every block works at every crossing, and the least headroom is 60 mV.
+headroom at crossed corners") the amplifier, bias and vcm work at every crossing, and the least
+headroom is 60 mV.
 The vcm loop has the least margin to spare, 48.4 deg at sf, 1.62 V, 85 C with low passives. The three
 crossings that failed are kept as rows of the project's own in ``signoff/bilrot_crossed.toml``, which
 CI runs on the extracted amplifier.
+
+Quadrature network and DACs
+---------------------------
+
+The phase bench trims each die at 27 C and 1.8 V and then runs the 32-code .ac at the crossing, with
+the two neighbouring trim codes as well (phase bench, design runs, schematic amplifier, the network and
+trim as they are now).
+
+===============  ========  =========  ========  =========  ===========  =========
+Crossing         Passives  Trim code  Position  rms error  Gain spread  Trim loss
+                                                deg        dB           deg
+===============  ========  =========  ========  =========  ===========  =========
+sf 1.62 V -40 C  typ       6          6.19      0.96       0.82         0.34
+sf 1.62 V -40 C  low       13         13.19     0.92       0.81         0.32
+sf 1.62 V -40 C  high      1          1.48      1.33       0.94         0.73
+sf 1.62 V 85 C   typ       6          6.19      0.70       0.53         0.00
+sf 1.62 V 85 C   low       13         13.19     0.73       0.53         0.06
+sf 1.62 V 85 C   high      1          1.48      0.60       0.65         0.00
+sf 1.98 V -40 C  typ       6          6.19      0.97       0.80         0.35
+sf 1.98 V -40 C  low       13         13.19     0.93       0.79         0.34
+sf 1.98 V -40 C  high      1          1.48      1.34       0.93         0.75
+sf 1.98 V 85 C   typ       6          6.19      0.69       0.51         0.00
+sf 1.98 V 85 C   low       13         13.19     0.72       0.51         0.05
+sf 1.98 V 85 C   high      1          1.48      0.60       0.63         0.00
+fs 1.62 V -40 C  typ       6          6.22      0.94       0.85         0.31
+fs 1.62 V -40 C  low       13         13.25     0.90       0.85         0.30
+fs 1.62 V -40 C  high      2          1.50      0.60       0.62         0.00
+fs 1.62 V 85 C   typ       6          6.22      0.75       0.61         0.00
+fs 1.62 V 85 C   low       13         13.25     0.80       0.62         0.12
+fs 1.62 V 85 C   high      2          1.50      1.32       0.79         0.70
+fs 1.98 V -40 C  typ       6          6.22      0.95       0.83         0.33
+fs 1.98 V -40 C  low       13         13.25     0.91       0.82         0.31
+fs 1.98 V -40 C  high      2          1.50      0.59       0.60         0.00
+fs 1.98 V 85 C   typ       6          6.22      0.72       0.55         0.00
+fs 1.98 V 85 C   low       13         13.25     0.75       0.55         0.08
+fs 1.98 V 85 C   high      2          1.50      1.29       0.75         0.69
+ss 1.98 V -40 C  typ       6          6.37      1.09       0.86         0.50
+ss 1.98 V -40 C  low       13         13.43     1.05       0.85         0.44
+ss 1.98 V -40 C  high      2          1.63      0.61       0.63         0.00
+ff 1.62 V 85 C   typ       6          6.04      0.82       0.58         0.09
+ff 1.62 V 85 C   low       13         13.00     0.87       0.59         0.25
+ff 1.62 V 85 C   high      1          1.36      0.61       0.64         0.00
+===============  ========  =========  ========  =========  ===========  =========
+
+The network and both DACs work at every crossing. The worst rms error is 1.34 deg and the worst gain
+spread 0.94 dB, against 2.5 deg and 1.2 dB, and every position lies between 1.36 and 13.43, at least
+one code inside both ends of the range. The trim loss exceeds the project's 0.15 deg at 15 of the 30
+crossings, by up to 0.75 deg, for the reason given in doc/failures.rst ("Trim loss at the hot and
+cold corners"). No crossing needed a row of its own for these blocks.
