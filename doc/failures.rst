@@ -70,7 +70,10 @@ Fix: bilrot_core sets nodesets on the summing nodes, the amplifier inputs, the o
 loop-break pins and the three bias lines, and bilrot_core_frame on the I and Q nodes. Every operating
 point at the ss_cold corner then converges directly (four ``op`` commands in 5 s against 35 s), and
 those at ff_cold need one dynamic gmin stepping, which completes. KLU as the solver halves the time of
-each remaining stepping (every deck but the noise bench, where KLU is known to break .noise). About
+each remaining stepping in the phase, hd3 and main benches and the short transient decks. The noise
+bench keeps Sparse because KLU breaks .noise, and so do the headroom, stability, cmfb and vcm loop
+benches, because with KLU their operating points at ff_cold fell back to a transient (the first whole
+sign-off run with KLU, extracted amplifier). About
 half of the ss_cold mismatch samples still need gmin stepping at most codes, which makes them five to
 ten times slower than the others, and is the largest part of the sign-off time. The start-up bench
 starts from a supply of 0 V, where these nodesets do not change the solution.

@@ -71,8 +71,9 @@ def main():
             control += sim.echo_point(f"d{code}_{index}", f"{device.probe}[vds]", f"{device.probe}[vdsat]",
                                       f"{device.probe}[id]")
         control.append("destroy all")
-    output = sim.run(conditions, "headroom", sim.deck(conditions, "headroom", sim.static_circuit(conditions.vdd),
-                                                      control))
+    # Keep the Sparse solver here. With KLU the two operating points at ff_cold fall back to a transient.
+    circuit = sim.static_circuit(conditions.vdd)
+    output = sim.run(conditions, "headroom", sim.deck(conditions, "headroom", circuit, control, options="reltol=1e-4"))
 
     # Least margin of drain-source voltage above saturation
     margins = []
