@@ -10,9 +10,11 @@ Phased-Array Transceiver With On-Chip Antennas in Silicon: Transmitter and Local
 Shifting" (Natarajan et al., Section III.B and Section IV.D). The RC-CR capacitors are trimmed once
 at test by a 4-bit code, which is then held over supply and temperature.
 
-Every figure below names the run that made it. All of them come from the schematic (transistor
-netlists with junction areas and estimated wire loads, simulated in ngspice with the sky130A models).
-No figure comes from the model or an extracted layout yet, because neither exists.
+Every figure below names the run that made it. Unless it says otherwise, it comes from ngspice with
+the sky130A models on a netlist in which the summing amplifier is extracted from its layout (devices
+and wiring capacitance, Magic) and the quadrature network, the DACs and the bias are schematics with
+junction areas and estimated wire loads between the blocks. No figure comes from a Verilog-A model,
+because the model is not written yet.
 
 Pins
 ----
@@ -55,8 +57,9 @@ Performance
 -----------
 
 The figures come from ``signoff run signoff/bilrot.toml`` in the clean-clone run of ``.ci/run`` on
-commit b02fb6e, on the schematic, after trim where the row says so. Worst is the worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or,
-for the mismatch row, the mean plus 3 sigma of 40 samples at ss_cold.
+commit 10cdc04, with the extracted amplifier, after trim where the row says so. Worst is the worst
+over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or, for the mismatch row, the mean plus
+3 sigma of 40 samples at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -68,43 +71,43 @@ for the mismatch row, the mean plus 3 sigma of 40 samples at ss_cold.
      - Where
    * - rms phase error over 32 codes, after trim
      - at most 2.5 deg
-     - 0.62 deg
-     - 1.44 deg
-     - ff_hot
+     - 0.63 deg
+     - 1.18 deg
+     - ff_cold
    * - gain spread over 32 codes
      - at most 1.2 dB
-     - 0.59 dB
-     - 0.78 dB
-     - ff_hot
+     - 0.70 dB
+     - 0.90 dB
+     - ff_cold
    * - rms phase error under mismatch, each sample trimmed
      - at most 3.0 deg
      -
-     - 0.69 deg
+     - 1.35 deg
      - ss_cold, 40 samples
    * - HD3 at 400 mVpp output, worst code
      - at most -50 dBc
-     - -78.2 dBc
-     - -74.6 dBc
+     - -77.8 dBc
+     - -74.5 dBc
      - ff_hot
    * - input-referred noise at 2 MHz, worst code
      - at most 50 nV/rtHz
-     - 35.3 nV/rtHz
-     - 40.4 nV/rtHz
-     - ff_hot
+     - 36.9 nV/rtHz
+     - 42.9 nV/rtHz
+     - ss_hot
    * - phase margin, differential loop in the summing configuration
      - at least 55 deg
-     - 75.7 deg
-     - 74.3 deg
+     - 79.4 deg
+     - 76.6 deg
      - ss_cold
    * - phase margin, common-mode loop
      - at least 45 deg
-     - 74.9 deg
-     - 72.7 deg
+     - 63.4 deg
+     - 60.1 deg
      - ss_cold
    * - start-up settling after the supply ramp
      - at most 10 us
-     - 1.27 us
-     - 1.73 us
+     - 1.29 us
+     - 1.47 us
      - ff_hot
    * - supply current at 1.8 V, 27 C
      - at most 800 uA
@@ -113,33 +116,113 @@ for the mismatch row, the mean plus 3 sigma of 40 samples at ss_cold.
      -
    * - main function, 8 codes with the logic acting, input common mode vcm + 20 mV
      - at most 2.5 deg
-     - 0.50 deg
-     - 1.62 deg
-     - ff_hot
+     - 0.15 deg
+     - 1.22 deg
+     - ss_hot
    * - main function, 32 codes with the logic acting, input common mode vcm - 20 mV
      - at most 2.5 deg
-     - 0.66 deg
+     - 0.61 deg
      -
      - tt only
    * - vcm move for an input common mode 20 mV off vcm, at code 8
      - at most 5 mV (own row)
-     - 0.81 mV
-     - 1.51 mV
+     - 0.71 mV
+     - 1.47 mV
+     - ss_hot
+   * - phase margin of the vcm buffer's loop, codes 0 and 8
+     - at least 45 deg (own row)
+     - 54.6 deg
+     - 49.0 deg
      - ff_hot
+   * - least drain-source margin above saturation, amplifier and bias
+     - at least 50 mV (own row)
+     - 196 mV
+     - 117 mV
+     - ss_cold
+   * - trim loss against the neighbouring trim codes
+     - at most 0.15 deg (own row, not met)
+     - 0
+     - 0.56 deg
+     - ff_cold
    * - output offset, untrimmed (stretch row, no limit)
      -
      -
-     - 31.2 mV
+     - 27.6 mV
      - ss_cold, 40 samples
 
-The trim code picked at each corner is 6 at tt, 15 at ss_cold and ff_hot, 1 at ss_hot and 0 at
-ff_cold, so the low-passive corners sit at the top of the trim range. The unit leg's switch is
-1.04 % of Ru at tt and 1.93 % at ss_cold (phase bench). The supply current is that of the core
-without the control logic, whose static CMOS cells draw only leakage.
+The phase margin of the drawn amplifier is also the one row of ``signoff run
+signoff/bilrot_ota.toml``, which adds DRC, LVS and the extraction, with the same figures. The
+supply current is that of the core without the control logic, whose static CMOS cells draw only
+leakage.
 
-The model agreement, logic bench, reset test and OpenROAD flow rows have no figures yet, and the
-phase margin is that of the schematic amplifier, because the amplifier is not drawn yet. These
-items stand in signoff/pending.
+The model agreement, logic bench, reset test and OpenROAD flow rows have no figures yet, and the trim
+loss is not met (see the trim procedure below). These items stand in signoff/pending.
+
+Headroom
+--------
+
+The headroom bench reads, from the operating point at codes 0 and 8, the drain-source voltage and the
+saturation voltage of every conducting transistor of the amplifier and the bias, and prints the least
+difference with the device's nets. It also prints the fixed-load current and the output common mode,
+where a resistor ratio slip shows first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least margin
+     - Device
+     - Fixed load
+   * - tt
+     - 196 mV
+     - fixed load (s1n, nfix, sn)
+     - 99.7 uA
+   * - ss_cold
+     - 117 mV
+     - cmfb tail (ctail, ibc, vdd)
+     - 95.4 uA
+   * - ss_hot
+     - 135 mV
+     - fixed load
+     - 98.3 uA
+   * - ff_cold
+     - 197 mV
+     - fixed load
+     - 100.3 uA
+   * - ff_hot
+     - 147 mV
+     - fixed load
+     - 102.9 uA
+   * - fs, 1.62 V, 85 C, low passives
+     - 56 mV
+     - input pair (tail, inn, s1n)
+     -
+   * - fs, 1.98 V, 85 C, low passives
+     - 193 mV
+     - cmfb pair (cmr, vcm, ctail)
+     -
+   * - ff, 1.62 V, 85 C, high passives
+     - 79 mV
+     - fixed load
+     -
+
+The first five rows come from the sign-off run above and the last three from ``signoff run
+signoff/bilrot_crossed.toml`` in the same CI run, all with the extracted amplifier. Over all 30
+crossings of the supply, temperature, process and passive ranges the least margin is 60 mV (design
+runs on the schematic amplifier, doc/crossings.rst). The input pair at fs, low supply and 85 C and
+the fixed loads at sf, high supply and 85 C with high resistors bound the second stage's size from
+both sides.
+
+Crossed corners
+---------------
+
+The short benches of every block were run once at the 30 crossings that the specification's ranges
+allow (doc/crossings.rst). Every block works at every crossing: the rms phase error is at most 1.34
+deg, the gain spread at most 0.94 dB, the differential phase margin at least 76.6 deg, the
+common-mode margin at least 66.0 deg, the vcm loop margin at least 48.4 deg, vcm_shift at most
+2.4 mV and start-up at most 1.59 us (design runs, schematic amplifier). The three crossings at which
+the first circuit failed are rows of ``signoff/bilrot_crossed.toml``, run by CI on the extracted
+amplifier.
 
 Trim procedure
 --------------
@@ -245,11 +328,55 @@ the pick by 0.24 to 0.56 deg, because the network's RC drifts by about 0.7 of a 
 either end of the temperature range. The project's row for that loss (0.15 deg) is not met and stands
 in signoff/pending. The rms error and gain spread rows are met at every corner with the pick.
 
+Drawn amplifier
+---------------
+
+The summing amplifier bilrot_ota, with its CMFB, the vcm divider and the vcm buffer, is drawn by
+``scripts/layout_ota.py`` (``make layout``). The cell is 99.4 um by 221.1 um and symmetric about a
+vertical axis, with the p side on the left. The input pair is one row of 80 fingers in ABBA groups
+with a dummy at each end, each diode sits in the middle of the units it mirrors, the resistors are two
+interleaved arrays of unit segments (25 units of 1.41 um and 30 of 0.69 um, each array with end
+dummies), and the Miller and sense capacitors are mirrored about the axis in a column of MIM
+capacitors over the rows. Every row has its own tap ring.
+
+.. image:: bilrot_ota_layout.png
+
+The layout plot is generated by ``scripts/plot_layout.py`` (``make layout-plot``) from the GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Description
+   * - inp, inn
+     - summing nodes, the amplifier inputs
+   * - outp, outn
+     - outputs, common mode vcm
+   * - vcm
+     - output of the vcm buffer, about vdd/3
+   * - vcm_fb
+     - gate of the buffer's feedback device, to be joined to vcm
+   * - cm_sense
+     - midpoint of the common-mode sense resistors
+   * - cm_gate
+     - gate of the cmfb pair, to be joined to cm_sense
+   * - ib1, ib2, ibc
+     - 10 uA each from bilrot_bias, drawn out of the pin
+   * - vdd, vss
+     - supply
+
+The cell ships with its common-mode loop and its vcm buffer's loop open. Its parent (bilrot_core)
+joins cm_gate to cm_sense and vcm_fb to vcm with a wire, so that the cmfb and vcm loop benches can
+open the loops of the extracted cell there. ``signoff run signoff/bilrot_ota.toml`` finds zero DRC
+errors in KLayout's deck and in Magic's full rules, and an LVS match in netgen against
+spice/bilrot_ota.spice, in which every long resistor is written as the same series units that are
+drawn. Antenna rules and density rules were not run.
+
 Curves
 ------
 
 .. image:: phase_error.png
 
 Phase error after the mean is removed, and gain against the largest, for every code at every
-corner. Generated by ``scripts/plot_datasheet.py`` from the phase bench of a sign-off run
-(schematic).
+corner. Generated by ``scripts/plot_datasheet.py`` from the phase bench of the sign-off run above
+(extracted amplifier).

@@ -48,7 +48,7 @@ def main():
     bottom.set_ylabel("gain below the largest, dB")
     bottom.set_xlabel("phase code")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Bilrot after trim, schematic, phase bench at 2 MHz", fontsize=10)
+    figure.suptitle("Bilrot after trim, extracted amplifier, phase bench at 2 MHz", fontsize=10)
     figure.tight_layout()
     output = ROOT / arguments.out / "phase_error.png"
     figure.savefig(output, dpi=90)
