@@ -111,3 +111,7 @@ spread 0.94 dB, against 2.5 deg and 1.2 dB, and every position lies between 1.36
 one code inside both ends of the range. The trim loss exceeds the project's 0.15 deg at 15 of the 30
 crossings, by up to 0.75 deg, for the reason given in doc/failures.rst ("Trim loss at the hot and
 cold corners"). No crossing needed a row of its own for these blocks.
+
+These crossing runs were made while each resistor of the network was one long unit. The network's
+resistors are now short units with about half the temperature drift; the crossings were not run
+again after that change.

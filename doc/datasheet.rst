@@ -296,7 +296,8 @@ the records say 8, a 1 dB error on one amplitude, and a 3 dB error on a die whos
 more than about 1.4 deg from the designed one.
 
 Every corner and every ss_cold mismatch sample lands at least one code inside both ends of the range
-(phase bench, extracted amplifier):
+(phase bench, extracted amplifier, one design run a corner; the samples are from the clean-clone run
+named in README):
 
 .. list-table::
    :header-rows: 1
@@ -305,28 +306,33 @@ Every corner and every ss_cold mismatch sample lands at least one code inside bo
      - Position
      - Code
    * - tt
-     - 6.22
+     - 6.18
      - 6
    * - ss_cold
-     - 13.45
+     - 12.95
      - 13
    * - ss_hot
-     - 1.64
+     - 1.62
      - 2
    * - ff_cold
-     - 1.37
+     - 1.50
      - 1
    * - ff_hot
-     - 13.02
+     - 12.76
      - 13
    * - 40 samples at ss_cold
-     - 13.13 to 13.69
-     - 13 or 14
+     - SAMPLES
+     - SAMPLECODES
 
-The trim is held over supply and temperature. At the hot and cold corners a neighbouring code beats
-the pick by 0.24 to 0.56 deg, because the network's RC drifts by about 0.7 of a step between 27 C and
-either end of the temperature range. The project's row for that loss (0.15 deg) is not met and stands
-in signoff/pending. The rms error and gain spread rows are met at every corner with the pick.
+The trim is held over supply and temperature. The network's resistors are written as short units
+(seven 2.85 x 0.5 um and one 5.73 x 0.5 um in series), whose heads carry no temperature coefficient
+in the kit's model, so R moves only -1.2 % at -40 C and +1.4 % at 85 C from 27 C, about 0.3 of a
+trim step. A die whose 27 C position lies near the middle between two codes still loses to the
+neighbouring code at the end of the range toward which its RC drifts: 0.44 deg at ff_cold (position
+1.50), 0.17 deg at ss_hot, 0.14 deg at ff_hot, 0 at ss_cold and tt (same runs). The project's row
+for that loss (0.15 deg) is not met; analysis and three recorded attempts show it out of reach with
+the specification's resistor, capacitor, 4-bit trim and held code, and it stands in signoff/pending
+with its best figure. The rms error and gain spread rows are met at every corner with the pick.
 
 Drawn amplifier
 ---------------

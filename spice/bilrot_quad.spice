@@ -15,13 +15,49 @@
 * forward-bias the switch's drain. The off units then load the input, more at
 * low codes, which moves the gain and phase of every phase code alike.
 
+* R is seven 2.85 x 0.5 um units and one 5.73 x 0.5 um unit in series (1.50
+* kOhm at tt). In the kit's model the head of a res_high_po unit has no
+* temperature coefficient and the body has +0.51e-3/K; at the least length of
+* 0.5 um the heads are about half of R, so R moves -1.2 % at -40 C and +1.4 %
+* at 85 C from 27 C, against -2.4 % and +2.9 % for one long unit. The trim is
+* taken at 27 C and held, so this drift is what moves the best code away
+* from the pick at the ends of the temperature range.
+
 * Lowpass resistors
-XRp in_p i_p vss sky130_fd_pr__res_high_po w=1.41 l=5.305 $ R = 1.5 kOhm at tt
-XRn in_n i_n vss sky130_fd_pr__res_high_po w=1.41 l=5.305 $ R = 1.5 kOhm at tt
+XRp_0 in_p rp_1 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ short unit, its head half of its resistance
+XRp_1 rp_1 rp_2 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRp_2 rp_2 rp_3 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRp_3 rp_3 rp_4 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRp_4 rp_4 rp_5 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRp_5 rp_5 rp_6 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRp_6 rp_6 rp_7 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRp_7 rp_7 i_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ trims the total to R
+XRn_0 in_n rn_1 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ short unit, its head half of its resistance
+XRn_1 rn_1 rn_2 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRn_2 rn_2 rn_3 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRn_3 rn_3 rn_4 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRn_4 rn_4 rn_5 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRn_5 rn_5 rn_6 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRn_6 rn_6 rn_7 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRn_7 rn_7 i_n vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ trims the total to R
 
 * Shunt 2R across q, two copies of R so that the I and Q loads stay equal
-XRqp q_p q_mid vss sky130_fd_pr__res_high_po w=1.41 l=5.305 $ same as R
-XRqn q_mid q_n vss sky130_fd_pr__res_high_po w=1.41 l=5.305 $ same as R
+XRqp_0 q_p rqp_1 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same units as R
+XRqp_1 rqp_1 rqp_2 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRqp_2 rqp_2 rqp_3 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRqp_3 rqp_3 rqp_4 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRqp_4 rqp_4 rqp_5 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRqp_5 rqp_5 rqp_6 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRqp_6 rqp_6 rqp_7 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRqp_7 rqp_7 q_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ trims the total to R
+XRqn_0 q_mid rqn_1 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same units as R
+XRqn_1 rqn_1 rqn_2 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRqn_2 rqn_2 rqn_3 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRqn_3 rqn_3 rqn_4 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRqn_4 rqn_4 rqn_5 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRqn_5 rqn_5 rqn_6 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRqn_6 rqn_6 rqn_7 vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ same unit
+XRqn_7 rqn_7 q_n vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ trims the total to R
 
 * Inverted trim bits for the highpass pull-downs
 XMoff0p off_0 trim_0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two pull-down gates, static in use
