@@ -19,17 +19,17 @@ def main():
     # Sweep every code at the corner with each trim code, the pick last
     found, (ron, ru) = sim.ac_sweeps(conditions, "phase", list(range(32)), trim_codes, conditions.vdd, probe_leg=True,
                                      minutes=20 * len(trim_codes))
-    errors = {}
+    errors, curves = {}, {}
     for trim_code in trim_codes:
         phases = [math.degrees(cmath.phase(response)) for response in found[trim_code]]
-        errors[trim_code] = measure.rms_phase_error(phases)
         gains = [abs(response) for response in found[trim_code]]
+        errors[trim_code] = measure.rms_phase_error(phases)
+        curves[trim_code] = phases, gains
         print(f"trim code {trim_code:2d}: rms error {errors[trim_code]:.4f} deg, "
               f"gain spread {measure.gain_spread_db(gains):.4f} dB", flush=True)
 
     # Report the picked trim code
-    phases = [math.degrees(cmath.phase(response)) for response in found[pick]]
-    gains = [abs(response) for response in found[pick]]
+    phases, gains = curves[pick]
     for code, (phase, gain) in enumerate(zip(phases, gains)):
         print(f"code {code:2d}: phase {phase:8.3f} deg, gain {20 * math.log10(gain):6.3f} dB", flush=True)
 
