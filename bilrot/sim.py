@@ -161,6 +161,38 @@ def run(conditions, name, text, minutes=20):
     return output
 
 
+ANALYSIS = re.compile(r"^(op|ac|dc|tran|noise)\b")
+WARM_NODE = re.compile(r"^\.ic v\((xdut\.[^)\s]+)\) = (\S+)\s*$", re.M)
+RAIL_MARGIN = 0.05
+
+
+def warm_start(conditions, name, circuit, control, vdd, options="reltol=1e-4 klu"):
+    """The circuit with nodesets at the solved operating point of the control block's first state.
+
+    One operating point is solved, by gmin stepping where it must, with the pins as the control lines
+    set them before their first analysis, and every inner node of the core is written out. Nodes within
+    RAIL_MARGIN of a rail are left out: they are the logic and switch nodes, whose level flips from code
+    to code, so a nodeset there would start Newton on the wrong rail. The analog nodes move by
+    millivolts from code to code, so each later operating point of the run converges directly instead
+    of by gmin stepping, to the same solution.
+    """
+    prefix = []
+    for line in control:
+        if ANALYSIS.match(line):
+            break
+        prefix.append(line)
+    nodes = conditions.folder / f"{name}_warm.nodes"
+    run(conditions, f"{name}_warm", deck(conditions, f"{name} warm start", circuit,
+                                          prefix + ["op", f"wrnodev {nodes}"], options))
+    if not nodes.exists():
+        raise SimulationError(f"{name}_warm: ngspice wrote no node voltages")
+    found = [(node, float(value)) for node, value in WARM_NODE.findall(nodes.read_text())]
+    kept = [f".nodeset v({node})={value:.6g}" for node, value in found if RAIL_MARGIN < value < vdd - RAIL_MARGIN]
+    if not kept:
+        raise SimulationError(f"{name}_warm: no inner node of the core between the rails in {nodes}")
+    return [*circuit, *kept]
+
+
 def points(output, tag, count):
     """The numbers of every 'POINT tag ...' line that a control block echoed."""
     rows = [[float(word) for word in words.split()] for name, words in POINT.findall(output) if name == tag]
@@ -217,7 +249,7 @@ def ac_sweeps(conditions, name, codes, trim_codes, vdd, temp=None, cm_offset=0.0
             control.append("destroy all")
     if probe_leg:
         control += leg_probe()
-    circuit = static_circuit(conditions.vdd, cm_offset=cm_offset)
+    circuit = warm_start(conditions, name, static_circuit(conditions.vdd, cm_offset=cm_offset), control, vdd)
     output = run(conditions, name, deck(conditions, name, circuit, control), minutes)
     pairs = points(output, "ac", len(codes) * len(trim_codes))
     responses = [complex(real, imag) for real, imag in pairs]

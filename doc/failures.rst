@@ -78,6 +78,26 @@ half of the ss_cold mismatch samples still need gmin stepping at most codes, whi
 ten times slower than the others, and is the largest part of the sign-off time. The start-up bench
 starts from a supply of 0 V, where these nodesets do not change the solution.
 
+The logs of the next clean-clone run (on 6100725) showed that dynamic gmin stepping still started at
+every operating point of the phase bench at tt, ss_hot, ff_cold and ff_hot, and at every one of
+about half the ss_cold samples, where most also needed true gmin stepping. It completed everywhere,
+so no figure was wrong, but each operating point took 2.6 s at tt and the slow samples 4 to 5
+minutes for 33 of them.
+
+Cause: the core's nodesets place only a few nodes. Direct iteration from those nodesets does not
+find the many inner nodes of the extracted amplifier, the DAC legs and the network together.
+
+Fix (attempt 6, kept): a warm start (``sim.warm_start``). Each ac, noise and hd3 run first solves one
+operating point at its first state, by gmin stepping where it must, writes every node voltage with
+``wrnodev``, and the run then sets a nodeset on every inner node of the core that lies more than
+50 mV inside the rails. The logic and switch nodes near the rails are left out, because their level
+flips from code to code. Every later operating point of the run then converges directly: no gmin
+stepping in the phase deck at tt (96 operating points) or in that of ss_cold sample 1 (33), against
+every one before. The ac results agree with those of the runs without the warm start to within 7e-6
+(relative), and one sample stays the same die, because a nodeset draws no random number. The ss_cold
+sample 1 phase deck took 15 s for the warm start and 72 s for the sweep against 285 s (decks cut from
+the clean-clone run, with the sign-off's ngspice start-up file, timed by hand).
+
 Amplifier headroom at crossed corners
 -------------------------------------
 

@@ -17,6 +17,11 @@ def captured_decks(monkeypatch, tmp_path):
 
     def fake_run(conditions, name, text, minutes=20):
         texts[name] = text
+        if name.endswith("_warm"):
+            # The warm start's operating point: two inner nodes of the core and a supply node
+            nodes = re.search(r"^wrnodev (\S+)$", text, re.M)[1]
+            Path(nodes).write_text(".ic v(vdd) = 1.62\n.ic v(xdut.xopen.sum_p) = 0.54\n.ic v(xdut.xopen.xframe.sign_b) = 1.62\n")
+            return ""
         rows = [f"POINT ac {1 + index} 0.5" for index in range(text.count("ac lin 1"))]
         return "\n".join(rows + ["POINT leg 22500 0.01"])
 
@@ -27,15 +32,28 @@ def captured_decks(monkeypatch, tmp_path):
     return texts
 
 
+WARM_NODESET = re.compile(r"^\.nodeset v\(xdut\.\S+\)=\S+$")
+
+
 def netlist_part(text):
-    return text.split(".control")[0].split("\n", 1)[1]
+    """The circuit of a deck without the warm start's nodesets, which guide Newton and draw no sample."""
+    lines = text.split(".control")[0].split("\n", 1)[1].splitlines()
+    return "\n".join(line for line in lines if not WARM_NODESET.match(line))
 
 
 def test_trim_and_sweep_share_one_netlist(monkeypatch, tmp_path):
     texts = captured_decks(monkeypatch, tmp_path)
     print("comparing the circuit parts of the trim and phase decks")
     assert netlist_part(texts["trim"]) == netlist_part(texts["phase"])
+    assert netlist_part(texts["trim_warm"]) == netlist_part(texts["phase_warm"]) == netlist_part(texts["trim"])
     assert "option temp=27" in texts["trim"] and "option temp" not in texts["phase"]
+
+
+def test_warm_start_keeps_inner_nodes_between_the_rails(monkeypatch, tmp_path):
+    texts = captured_decks(monkeypatch, tmp_path)
+    print("reading the nodesets that the warm start added to the phase deck")
+    added = [line for line in texts["phase"].split(".control")[0].splitlines() if WARM_NODESET.match(line)]
+    assert added == [".nodeset v(xdut.xopen.sum_p)=0.54"]
 
 
 def run_sample(folder, name, seed):

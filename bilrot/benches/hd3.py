@@ -27,7 +27,7 @@ def main():
                     f"tran 1n {stop:.6g} 0 2n",
                     f"wrdata {conditions.folder / f'hd3_{code:02d}.data'} v(out_p)-v(out_n)",
                     "destroy all"]
-    circuit = sim.static_circuit(conditions.vdd)
+    circuit = sim.warm_start(conditions, "hd3", sim.static_circuit(conditions.vdd), control, conditions.vdd)
     sim.run(conditions, "hd3", sim.deck(conditions, "bilrot hd3", circuit, control), minutes=40)
 
     levels = []
