@@ -5,7 +5,8 @@ bilrot vcm against the input common mode
 .include source.spice
 .include pins.spice
 .include nodeset.spice
-.options klu
+* Sparse, not KLU: with KLU and the network of short resistor units the ff_cold operating point
+* fell back to a transient; Sparse finds it by dynamic gmin stepping.
 .param im3=0 im2=0 im1=0 im0=0 qm3=1 qm2=1 qm1=1 qm0=1
 .param cmstep=0.02 cmt1=1.5u cmt2=3u
 vsup vdd 0 dc {vdd}

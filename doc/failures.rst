@@ -98,6 +98,22 @@ every one before. The ac results agree with those of the runs without the warm s
 sample 1 phase deck took 15 s for the warm start and 72 s for the sweep against 285 s (decks cut from
 the clean-clone run, with the sign-off's ngspice start-up file, timed by hand).
 
+vcm bench fell back to a transient at ff_cold
+---------------------------------------------
+
+In the clean-clone run of 6100725, the first with the network's resistors as short units, the vcm
+bench's operating point at ff_cold failed dynamic gmin, true gmin and source stepping with KLU, and
+ngspice took the transient fallback; the sign-off noted it. The figures it gave (vcm_shift 0.53 mV)
+were those of a proper operating point.
+
+Cause: the larger network changed the path of KLU's stepping at ff_cold; the bench's nodesets are
+those of the core only.
+
+Fix: the vcm bench uses Sparse, as the noise, headroom and loop benches already do. Its operating
+point at ff_cold then converges by dynamic gmin stepping, to the same figures (vcm_shift 0.5306 mV,
+vcm_error 0.059 mV), and no corner of signoff/bilrot.toml or signoff/bilrot_crossed.toml falls back
+(the vcm bench run one corner at a time).
+
 Amplifier headroom at crossed corners
 -------------------------------------
 
