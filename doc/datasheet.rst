@@ -321,8 +321,8 @@ named in README):
      - 12.76
      - 13
    * - 40 samples at ss_cold
-     - SAMPLES
-     - SAMPLECODES
+     - 12.71 to 13.12
+     - 13
 
 The trim is held over supply and temperature. The network's resistors are written as short units
 (seven 2.85 x 0.5 um and one 5.73 x 0.5 um in series), whose heads carry no temperature coefficient
