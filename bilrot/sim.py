@@ -166,6 +166,9 @@ WARM_NODE = re.compile(r"^\.ic v\((xdut\.[^)\s]+)\) = (\S+)\s*$", re.M)
 RAIL_MARGIN = 0.05
 
 
+STEPPING = re.compile(r"gmin stepping|source stepping", re.I)
+
+
 def warm_start(conditions, name, circuit, control, vdd, options="reltol=1e-4 klu"):
     """The circuit with nodesets at the solved operating point of the control block's first state.
 
@@ -175,6 +178,10 @@ def warm_start(conditions, name, circuit, control, vdd, options="reltol=1e-4 klu
     to code, so a nodeset there would start Newton on the wrong rail. The analog nodes move by
     millivolts from code to code, so each later operating point of the run converges directly instead
     of by gmin stepping, to the same solution.
+
+    A second run solves the same state from these nodesets. Where that still needs stepping (ff_cold,
+    where the kit's models warn of a negative Eta0), the nodesets only slow the stepping down, and the
+    circuit is returned without them.
     """
     prefix = []
     for line in control:
@@ -190,7 +197,14 @@ def warm_start(conditions, name, circuit, control, vdd, options="reltol=1e-4 klu
     kept = [f".nodeset v({node})={value:.6g}" for node, value in found if RAIL_MARGIN < value < vdd - RAIL_MARGIN]
     if not kept:
         raise SimulationError(f"{name}_warm: no inner node of the core between the rails in {nodes}")
-    return [*circuit, *kept]
+    warmed = [*circuit, *kept]
+    check = run(conditions, f"{name}_warm_check", deck(conditions, f"{name} warm start check", warmed,
+                                                        prefix + ["op"], options))
+    if STEPPING.search(check):
+        print(f"warm start of {name}: the nodesets still needed stepping, so the run goes without them", flush=True)
+        return circuit
+    print(f"warm start of {name}: {len(kept)} nodesets", flush=True)
+    return warmed
 
 
 def points(output, tag, count):

@@ -98,6 +98,18 @@ every one before. The ac results agree with those of the runs without the warm s
 sample 1 phase deck took 15 s for the warm start and 72 s for the sweep against 285 s (decks cut from
 the clean-clone run, with the sign-off's ngspice start-up file, timed by hand).
 
+The clean-clone run of 10f4a12, the first with the warm start, failed: at ff_cold the operating points
+still needed gmin stepping from the nodesets, and the stepping became far slower. The phase run at
+ff_cold took 26.9 minutes and hd3 27.8 (5.8 and 9.8 before), and the noise run, on Sparse, passed its
+20-minute limit, so the input-noise row had no figure at ff_cold. At every other corner and sample the
+warm start worked as above: the phase bench over all 45 runs took 103 minutes with ff_cold, against
+118.
+
+Fix (attempt 7, kept): the warm start checks itself. A second run solves the first state from the
+nodesets; where that still needs gmin or source stepping, the bench runs without them, as before.
+At ff_cold the check costs 45 s on Sparse and the noise run took 4.6 minutes (noise bench at
+ff_cold, design run).
+
 vcm bench fell back to a transient at ff_cold
 ---------------------------------------------
 

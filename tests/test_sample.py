@@ -11,12 +11,14 @@ from bilrot import sim
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
-def captured_decks(monkeypatch, tmp_path):
-    """The texts that the trim and the phase sweep hand to ngspice."""
+def captured_decks(monkeypatch, tmp_path, check_output=""):
+    """The texts that the trim and the phase sweep hand to ngspice; check_output is what each warm-start check prints."""
     texts = {}
 
     def fake_run(conditions, name, text, minutes=20):
         texts[name] = text
+        if name.endswith("_warm_check"):
+            return check_output
         if name.endswith("_warm"):
             # The warm start's operating point: two inner nodes of the core and a supply node
             nodes = re.search(r"^wrnodev (\S+)$", text, re.M)[1]
@@ -46,6 +48,7 @@ def test_trim_and_sweep_share_one_netlist(monkeypatch, tmp_path):
     print("comparing the circuit parts of the trim and phase decks")
     assert netlist_part(texts["trim"]) == netlist_part(texts["phase"])
     assert netlist_part(texts["trim_warm"]) == netlist_part(texts["phase_warm"]) == netlist_part(texts["trim"])
+    assert netlist_part(texts["trim_warm_check"]) == netlist_part(texts["trim"])
     assert "option temp=27" in texts["trim"] and "option temp" not in texts["phase"]
 
 
@@ -54,6 +57,15 @@ def test_warm_start_keeps_inner_nodes_between_the_rails(monkeypatch, tmp_path):
     print("reading the nodesets that the warm start added to the phase deck")
     added = [line for line in texts["phase"].split(".control")[0].splitlines() if WARM_NODESET.match(line)]
     assert added == [".nodeset v(xdut.xopen.sum_p)=0.54"]
+    circuit = [text.split(".control")[0].split("\n", 1)[1] for text in (texts["phase_warm_check"], texts["phase"])]
+    assert circuit[0] == circuit[1]
+
+
+def test_warm_start_left_out_where_it_still_steps(monkeypatch, tmp_path):
+    texts = captured_decks(monkeypatch, tmp_path, check_output="Note: Starting dynamic gmin stepping\n")
+    print("a warm-start check that needed gmin stepping: the phase deck must carry no warm nodeset")
+    assert not [line for line in texts["phase"].splitlines() if WARM_NODESET.match(line)]
+    assert netlist_part(texts["phase"]) == netlist_part(texts["trim"])
 
 
 def run_sample(folder, name, seed):
