@@ -179,9 +179,9 @@ def warm_start(conditions, name, circuit, control, vdd, options="reltol=1e-4 klu
     millivolts from code to code, so each later operating point of the run converges directly instead
     of by gmin stepping, to the same solution.
 
-    A second run solves the same state from these nodesets. Where that still needs stepping (ff_cold,
-    where the kit's models warn of a negative Eta0), the nodesets only slow the stepping down, and the
-    circuit is returned without them.
+    A second run solves the same state from these nodesets. Where that still needs stepping (ff_cold in
+    the clean-clone runs), the nodesets only slow the stepping down, and the circuit is returned
+    without them.
     """
     prefix = []
     for line in control:
