@@ -163,13 +163,11 @@ def run(conditions, name, text, minutes=20):
 
 ANALYSIS = re.compile(r"^(op|ac|dc|tran|noise)\b")
 WARM_NODE = re.compile(r"^\.ic v\((xdut\.[^)\s]+)\) = (\S+)\s*$", re.M)
+STEPPING = re.compile(r"gmin stepping|source stepping", re.I)
 RAIL_MARGIN = 0.05
 
 
-STEPPING = re.compile(r"gmin stepping|source stepping", re.I)
-
-
-def warm_start(conditions, name, circuit, control, vdd, options="reltol=1e-4 klu"):
+def warm_start(conditions, name, circuit, control, vdd):
     """The circuit with nodesets at the solved operating point of the control block's first state.
 
     One operating point is solved, by gmin stepping where it must, with the pins as the control lines
@@ -189,8 +187,7 @@ def warm_start(conditions, name, circuit, control, vdd, options="reltol=1e-4 klu
             break
         prefix.append(line)
     nodes = conditions.folder / f"{name}_warm.nodes"
-    run(conditions, f"{name}_warm", deck(conditions, f"{name} warm start", circuit,
-                                          prefix + ["op", f"wrnodev {nodes}"], options))
+    run(conditions, f"{name}_warm", deck(conditions, f"{name} warm start", circuit, prefix + ["op", f"wrnodev {nodes}"]))
     if not nodes.exists():
         raise SimulationError(f"{name}_warm: ngspice wrote no node voltages")
     found = [(node, float(value)) for node, value in WARM_NODE.findall(nodes.read_text())]
@@ -198,8 +195,7 @@ def warm_start(conditions, name, circuit, control, vdd, options="reltol=1e-4 klu
     if not kept:
         raise SimulationError(f"{name}_warm: no inner node of the core between the rails in {nodes}")
     warmed = [*circuit, *kept]
-    check = run(conditions, f"{name}_warm_check", deck(conditions, f"{name} warm start check", warmed,
-                                                        prefix + ["op"], options))
+    check = run(conditions, f"{name}_warm_check", deck(conditions, f"{name} warm start check", warmed, prefix + ["op"]))
     if STEPPING.search(check):
         print(f"warm start of {name}: the nodesets still needed stepping, so the run goes without them", flush=True)
         return circuit

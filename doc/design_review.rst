@@ -160,7 +160,7 @@ reading of the plan for the drawn amplifier. C1 to C3 are the crossings at which
      - Nodesets on the amplifier's inner nodes did not help. Nodesets on the core's summing, I, Q
        and bias nodes remove the transient fallback. A warm start (one solved operating point, then
        nodesets on every inner node between the rails) removes gmin stepping from every later
-       operating point of the ac, noise and hd3 runs (doc/failures.rst)
+       operating point of the ac and hd3 runs (doc/failures.rst)
      - CI's duration and the CPU table in the README
    * - R21
      - The vcm buffer's own loop was never shown stable

@@ -87,7 +87,7 @@ minutes for 33 of them.
 Cause: the core's nodesets place only a few nodes. Direct iteration from those nodesets does not
 find the many inner nodes of the extracted amplifier, the DAC legs and the network together.
 
-Fix (attempt 6, kept): a warm start (``sim.warm_start``). Each ac, noise and hd3 run first solves one
+Fix (attempt 6, kept): a warm start (``sim.warm_start``). Each ac and hd3 run first solves one
 operating point at its first state, by gmin stepping where it must, writes every node voltage with
 ``wrnodev``, and the run then sets a nodeset on every inner node of the core that lies more than
 50 mV inside the rails. The logic and switch nodes near the rails are left out, because their level
@@ -109,6 +109,12 @@ Fix (attempt 7, kept): the warm start checks itself. A second run solves the fir
 nodesets; where that still needs gmin or source stepping, the bench runs without them, as before.
 At ff_cold the check costs 45 s on Sparse and the noise run took 4.6 minutes (noise bench at
 ff_cold, design run).
+
+The noise bench then dropped the warm start again (commit after 4fce074). Its time is its 32 .noise
+analyses: the tt noise deck of the clean-clone run of 4fce074 took 2.1 minutes with its warm
+nodesets and 2.0 without them (both alone on the machine, timed by hand), so the warm start's two
+extra runs bought nothing there. Without it the noise bench gives the same figures, 36.909 nV/rtHz
+at tt and 32.985 at ff_cold (noise bench, one design run a corner).
 
 vcm bench fell back to a transient at ff_cold
 ---------------------------------------------

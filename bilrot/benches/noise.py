@@ -15,8 +15,8 @@ def main():
         control += [f"noise v(out_p,out_n) vsig lin 1 {sim.FREQ:g} {sim.FREQ:g}",
                     *sim.echo_point("noise", "inoise_spectrum"),
                     "destroy all"]
-    circuit = sim.warm_start(conditions, "noise", sim.static_circuit(conditions.vdd), control, conditions.vdd, options="")
-    output = sim.run(conditions, "noise", sim.deck(conditions, "bilrot noise", circuit, control, options=""))
+    output = sim.run(conditions, "noise", sim.deck(conditions, "bilrot noise", sim.static_circuit(conditions.vdd), control,
+                                                   options=""))
     densities = [row[0] * 1e9 for row in sim.points(output, "noise", len(codes))]
     for code, density in enumerate(densities):
         print(f"code {code:2d}: {density:6.2f} nV/rtHz", flush=True)

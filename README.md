@@ -140,12 +140,14 @@ stability bench about one minute and its planted fault 11 s. The crossed configu
 minute.
 
 The extracted amplifier has 358 devices against 86 in its schematic. It made every bench slower,
-most of all the phase bench with its mismatch samples, hd3, startup and noise. The ac, noise and hd3
-runs now start warm (doc/failures.rst, "Operating points fell back to gmin and source stepping"): one
+most of all the phase bench with its mismatch samples, hd3, startup and noise. The ac and hd3 runs
+now start warm (doc/failures.rst, "Operating points fell back to gmin and source stepping"): one
 operating point is solved and its node voltages are set as nodesets, so the later operating points
 of the run converge without gmin stepping, except at ff_cold, where the warm start is checked and
 left out. The phase bench took 90 minutes, against 118 in the run of 10cdc04. The hd3 bench is
 mostly its transients (about 10 minutes for the 32 codes at each corner), and the noise bench its 32
 .noise analyses: the tt noise deck of this run took 2.1 minutes with its warm nodesets and 2.0
-without them (both alone on the machine, timed by hand), so the warm start saves nothing there. The planted faults rerun the phase bench at the five corners
+without them (both alone on the machine, timed by hand), so the warm start saved nothing there. In
+that run the noise bench still used the warm start; it no longer does, with the same figures (noise
+bench at tt and ff_cold, design runs). The planted faults rerun the phase bench at the five corners
 and the drawn amplifier's LVS.
