@@ -5,11 +5,12 @@ export TMPDIR := /tmp
 
 .PHONY: all test signoff check main clean
 
-all: gmid ctrl layout
+all: gmid ctrl layout model
 
 include mk/gmid.mk
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/model.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests
