@@ -1,0 +1,114 @@
+// Bilrot phase control reset testbench
+
+`timescale 1ns / 1ps
+
+module bilrot_ctrl_reset_tb;
+
+  localparam int CODES = 32;
+  localparam real PERIOD = 20.0;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       load = 1'b0;
+  logic [4:0] phase = 5'd0;
+  logic       i_sign, q_sign;
+  logic [3:0] i_mag, q_mag;
+
+  logic [9:0] expected [CODES];
+  string      table_file;
+  int         failures = 0;
+  int         unknown_outputs = 0;
+
+  bilrot_ctrl dut (
+    .clk(clk), .rst_n(rst_n), .load(load), .phase(phase),
+    .i_sign(i_sign), .i_mag(i_mag), .q_sign(q_sign), .q_mag(q_mag)
+  );
+
+  wire [9:0] weights = {i_sign, i_mag, q_sign, q_mag};
+
+  // Count unknown output bits, then compare the known ones
+  task automatic check(input int code, input string what);
+    int unknown = 0;
+    for (int bit_index = 0; bit_index < 10; bit_index++)
+      if ($isunknown(weights[bit_index]))
+        unknown++;
+    if (unknown > 0) begin
+      unknown_outputs += unknown;
+      $display("FAIL %s: outputs %b have %0d unknown bits", what, weights, unknown);
+    end else if (weights !== expected[code]) begin
+      failures++;
+      $display("FAIL %s: outputs %b, expected %b for code %0d", what, weights, expected[code], code);
+    end else begin
+      $display("pass %s: outputs %b", what, weights);
+    end
+    if (dut.code !== code[4:0]) begin
+      failures++;
+      $display("FAIL %s: code register %b, expected %0d", what, dut.code, code);
+    end
+  endtask
+
+  task automatic tick();
+    #(PERIOD / 2) clk = 1'b1;
+    #(PERIOD / 2) clk = 1'b0;
+  endtask
+
+  initial begin
+    if (!$value$plusargs("table=%s", table_file)) begin
+      $display("FAIL no +table= file given");
+      $display("reset_failures 1 unknown_outputs 0");
+      $finish;
+    end
+    $readmemh(table_file, expected);
+    for (int k = 0; k < CODES; k++)
+      if ($isunknown(expected[k])) begin
+        $display("FAIL table entry %0d is unreadable", k);
+        $display("reset_failures 1 unknown_outputs 0");
+        $finish;
+      end
+
+    // Every flop must start unknown, or the test proves nothing
+    #1;
+    if (weights !== 10'bx || dut.code !== 5'bx) begin
+      failures++;
+      $display("FAIL before reset: outputs %b and code register %b are not all unknown", weights, dut.code);
+    end else begin
+      $display("pass before reset: outputs %b, code register %b", weights, dut.code);
+    end
+
+    // Assert reset with the clock stopped
+    #4 rst_n = 1'b0;
+    #5 check(0, "reset without clock");
+
+    // Clock with load and a nonzero phase while reset is held
+    phase = 5'd21;
+    load = 1'b1;
+    tick();
+    tick();
+    tick();
+    check(0, "reset held over three edges with load");
+
+    // Release reset with the clock stopped
+    load = 1'b0;
+    #3 rst_n = 1'b1;
+    #5 check(0, "after reset release");
+    tick();
+    check(0, "edge after reset release");
+
+    // Load a code, then reset between edges while clocking
+    load = 1'b1;
+    tick();
+    load = 1'b0;
+    tick();
+    check(21, "code 21 after reset");
+    #3 rst_n = 1'b0;
+    #2 check(0, "asynchronous reset between edges");
+    tick();
+    #3 rst_n = 1'b1;
+    tick();
+    check(0, "edge after second release");
+
+    $display("reset_failures %0d unknown_outputs %0d", failures, unknown_outputs);
+    $finish;
+  end
+
+endmodule
