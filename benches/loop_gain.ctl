@@ -31,6 +31,11 @@ let loop_t = (loop_tv*loop_ti-1)/(loop_tv+loop_ti+2)
 let loop_db = db(loop_t)
 let loop_deg = 180/pi*cph(loop_t)
 
+* keep the curve where the deck names a file
+if $?loop_data
+  wrdata $loop_data loop_db loop_deg
+end
+
 * read the margin at the first crossover
 meas ac crossover_hz when loop_db=0 fall=1
 meas ac loop_phase_deg find loop_deg at=crossover_hz

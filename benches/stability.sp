@@ -49,6 +49,7 @@ foreach step 0 8 4
     alterparam qm1=1
     alterparam qm0=1
   end
+  set loop_data = loop_gain_$step
   .include loop_gain.ctl
   destroy all
 end

@@ -14,6 +14,8 @@ from bilrot import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE_LINE = re.compile(r"^code\s+(\d+): phase\s+(\S+) deg, gain\s+(\S+) dB$", re.M)
+NOISE_LINE = re.compile(r"^code\s+(\d+):\s+(\S+) nV/rtHz$", re.M)
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
 def read_codes(log):
@@ -23,18 +25,25 @@ def read_codes(log):
     return rows
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--run", default="build/signoff/bilrot/spec/phase", help="folder of the phase bench's runs")
-    parser.add_argument("--out", default="doc")
-    arguments = parser.parse_args()
-    runs = ROOT / arguments.run
-    corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+def read_noise(log):
+    rows = [(int(code), float(density)) for code, density in NOISE_LINE.findall(log.read_text())]
+    if [row[0] for row in rows] != list(range(32)):
+        raise SystemExit(f"{log} does not hold the 32 codes of a noise run")
+    return [row[1] for row in rows]
 
-    # Plot error and gain of every code at each corner
+
+def read_loop(path):
+    """Frequency, loop gain in dB and phase in deg from a stability run's wrdata file."""
+    rows = [[float(word) for word in line.split()] for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 10 or any(len(row) != 4 for row in rows):
+        raise SystemExit(f"{path} is not a loop gain curve")
+    return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
+
+
+def plot_phase(runs, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
-    for corner in corners:
-        log = runs / corner / "command.log"
+    for corner in CORNERS:
+        log = runs / "phase" / corner / "command.log"
         print(f"reading {log}")
         rows = read_codes(log)
         errors = measure.phase_errors([row[1] for row in rows])
@@ -50,9 +59,64 @@ def main():
     bottom.grid(True, alpha=0.3)
     figure.suptitle("Bilrot after trim, extracted amplifier, phase bench at 2 MHz", fontsize=10)
     figure.tight_layout()
-    output = ROOT / arguments.out / "phase_error.png"
+    output = out / "phase_error.png"
     figure.savefig(output, dpi=90)
     print(f"wrote {output}")
+
+
+def plot_noise(runs, out):
+    figure, axes = plt.subplots(figsize=(6.4, 3.4))
+    for corner in CORNERS:
+        log = runs / "noise" / corner / "command.log"
+        print(f"reading {log}")
+        axes.plot(range(32), read_noise(log), marker="o", markersize=3, label=corner)
+    axes.axhline(50, color="k", lw=0.8, ls="--")
+    axes.set_xlabel("phase code")
+    axes.set_ylabel("input noise, nV/rtHz")
+    axes.set_ylim(0, 55)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, ncol=3, loc="lower right")
+    axes.set_title("Input-referred noise at 2 MHz after trim, extracted amplifier, noise bench", fontsize=10)
+    figure.tight_layout()
+    output = out / "input_noise.png"
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
+
+
+def plot_loop(runs, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+    for corner in CORNERS:
+        path = runs / "stability" / corner / "loop_gain_4"
+        print(f"reading {path}")
+        freqs, gains, phases = read_loop(path)
+        top.semilogx(freqs, gains, label=corner)
+        bottom.semilogx(freqs, phases, label=corner)
+    top.axhline(0, color="k", lw=0.8)
+    top.set_ylabel("loop gain, dB")
+    top.grid(True, which="both", alpha=0.3)
+    top.legend(fontsize=8, ncol=3)
+    bottom.set_ylabel("phase, deg")
+    bottom.set_xlabel("frequency, Hz")
+    bottom.grid(True, which="both", alpha=0.3)
+    figure.suptitle("Differential loop gain at code 4, extracted amplifier, stability bench", fontsize=10)
+    figure.tight_layout()
+    output = out / "loop_gain.png"
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", default="build/signoff/bilrot/spec", help="folder of a sign-off run's benches")
+    parser.add_argument("--out", default="doc")
+    arguments = parser.parse_args()
+    runs = ROOT / arguments.run
+    out = ROOT / arguments.out
+
+    # Plot the phase, noise and loop gain benches at every corner
+    plot_phase(runs, out)
+    plot_noise(runs, out)
+    plot_loop(runs, out)
 
 
 if __name__ == "__main__":
