@@ -11,6 +11,7 @@ include mk/gmid.mk
 include mk/ctrl.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/flow.mk
 
 test: all
 	$(PYTHON) -m pytest -q tests
