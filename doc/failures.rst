@@ -368,3 +368,95 @@ to the measured H(0).
 Fix: the rest-of-path phase in the procedure is now -29.9 deg, the tt value; the five corners read
 -27.8 to -31.5 deg, well inside the check's 6 deg.
 
+
+Model solved to NaN at every node
+---------------------------------
+
+The first deck with the compiled model stopped in its operating point. Gmin and source stepping and
+the transient fallback all failed, with every node of the model at NaN (an .ac of 32 codes on the
+model alone, design run).
+
+Cause: the logic level of each digital pin was a tanh step whose width was a share of
+V(vdd, vss). At the first Newton iteration every node is at zero, so the width was zero and the step
+divided by it.
+
+Fix: the width is a parameter in volts (20 mV). The model converges directly at every corner.
+
+Model fit refused the Q nodes
+-----------------------------
+
+The first model bench stopped in its network fit. The capacitance of each Q node to vss, apart from
+the highpass capacitor, was not one value over the trim codes but rose from 0.14 to 0.48 pF (model
+bench at tt).
+
+Cause: the highpass trim switches sit at the Q side, so every unit that is switched in adds its
+switch's junction to the Q node, 22.6 fF per LSB.
+
+Fix: the model has c_q_step, the Q node capacitance per trim LSB, fitted with the rest of the network.
+
+Loop gain curve lost its file name
+----------------------------------
+
+The stability deck stopped at tt after it was made to keep its loop gain curves (stability bench at
+tt, design run).
+
+Cause: ngspice read ``$step.txt`` in the file name as the variable ``step.txt``.
+
+Fix: the curves are written to files without an extension (loop_gain_0, loop_gain_8, loop_gain_4).
+
+Icarus reported a time reversal under d_cosim
+---------------------------------------------
+
+The first logic bench stopped with "time reversal" from the Icarus shim (logic bench, design run).
+
+Cause: the transient's step was longer than the 1 ns output delay of d_cosim. When a step passed a
+clock edge, d_cosim cut it back after Icarus had already run to the edge.
+
+Fix: the logic bench limits the step to 0.5 ns, which adds about 4 s to the run.
+
+Icarus image of the wrong version
+---------------------------------
+
+With /usr/bin ahead of /usr/local/bin on PATH, the logic bench's shim failed to load with "VVP input
+file 12.0 can not be run with run time version 13.0".
+
+Cause: the machine has Icarus 12 in /usr/bin, while ngspice's ivlng library is built against
+Icarus 13 in /usr/local/bin.
+
+Fix: none needed with the default PATH. The bench names this cause when ngspice fails to load the
+image.
+
+Model phase read at its own input pins
+--------------------------------------
+
+Measured against the model's input pins, the model's worst phase error over the 32 codes at trim code
+6 was 0.79 deg. Measured against the source it was 0.47 deg (logic bench, .ac of the model, design
+runs).
+
+Cause: the summing nodes are not a true ground (the amplifier's open-loop gain at 2 MHz is about 75,
+a loop gain of about 5), so the input impedance of the network changes with the code, and with it the
+drop across the source resistance.
+
+Fix: the logic bench reads the phase against the source in both its .ac and its transient, as the
+other benches do.
+
+Empty reports of a clean route
+------------------------------
+
+The flow bench could not tell a clean route from one whose reports were never written: the router's
+DRC report and its antenna log are empty files when nothing is found (flow bench, design runs).
+
+Fix: the violation count is taken from the router's log (its last "Number of violations" and
+antenna lines), and the DRC report must list exactly as many records. A missing log line fails
+the bench.
+
+Clock tree load without a net
+-----------------------------
+
+The flow bench's timing script refused the routed design because OpenSTA listed the clock tree's
+dummy load (clkload0/X) as a driver without parasitics.
+
+Cause: the dummy load's output has no net, and ``get_nets -of_objects`` returns the string NULL for
+it instead of an empty list.
+
+Fix: flow/sta.tcl refuses only unannotated drivers that have a net.
