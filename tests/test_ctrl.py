@@ -46,7 +46,7 @@ def test_ctrl_in_icarus(tmp_path):
     write_table(table)
     image = tmp_path / "bilrot_ctrl_tb.vvp"
     compiled = subprocess.run(
-        [iverilog, "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl"), "-o", str(image),
+        [iverilog, "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl"), "-I", str(TESTBENCH.parent), "-o", str(image),
          str(ROOT / "rtl" / "bilrot_ctrl.sv"), str(TESTBENCH)],
         capture_output=True, text=True,
     )

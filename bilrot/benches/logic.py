@@ -291,7 +291,8 @@ def tool(name):
 
 
 def compile_verilog(folder, image, sources):
-    command = [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-I", str(RTL), "-o", str(image),
+    command = [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-I", str(RTL), "-I", str(RESET_BENCH.parent),
+               "-o", str(image),
                *map(str, sources)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
     (folder / f"{image.stem}.compile.log").write_text(done.stdout + done.stderr)

@@ -4,29 +4,10 @@
 
 module bilrot_ctrl_tb;
 
-  localparam int CODES = 32;
-  localparam real PERIOD = 20.0;
+  `include "bilrot_ctrl_bench.svh"
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b1;
-  logic       load = 1'b0;
-  logic [4:0] phase = 5'd0;
-  logic       i_sign, q_sign;
-  logic [3:0] i_mag, q_mag;
-
-  logic [9:0] expected [CODES];
   logic [9:0] held;
-  string      table_file;
-  int         failures = 0;
-  int         unknown_outputs = 0;
   int         code;
-
-  bilrot_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .load(load), .phase(phase),
-    .i_sign(i_sign), .i_mag(i_mag), .q_sign(q_sign), .q_mag(q_mag)
-  );
-
-  wire [9:0] weights = {i_sign, i_mag, q_sign, q_mag};
 
   task automatic check(input logic [9:0] want, input string what);
     if ($isunknown(weights)) begin
@@ -38,24 +19,8 @@ module bilrot_ctrl_tb;
     end
   endtask
 
-  task automatic tick();
-    #(PERIOD / 2) clk = 1'b1;
-    #(PERIOD / 2) clk = 1'b0;
-  endtask
-
   initial begin
-    if (!$value$plusargs("table=%s", table_file)) begin
-      $display("FAIL no +table= file given");
-      $display("failures 1 unknown_outputs 0");
-      $finish;
-    end
-    $readmemh(table_file, expected);
-    for (int k = 0; k < CODES; k++)
-      if ($isunknown(expected[k])) begin
-        $display("FAIL table entry %0d is unreadable", k);
-        $display("failures 1 unknown_outputs 0");
-        $finish;
-      end
+    read_table("failures");
 
     // Reset with the clock stopped
     #5 rst_n = 1'b0;
