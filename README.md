@@ -26,18 +26,29 @@ doc/failures.rst.
 ## Results
 
 The tables are build/signoff/NAME/spec/table.md of the three sign-off runs in the clean-clone run of `.ci/run` on
-commit 4fce074. In every bench of every configuration the amplifier bilrot_ota is the netlist that
+commit ea53e7b. In every bench of every configuration the amplifier bilrot_ota is the netlist that
 Magic extracted from its layout (devices and wiring capacitance), and the quadrature network, the
 DACs and the bias are schematics with junction areas and estimated wire loads between the blocks, in
 ngspice with the sky130A models. signoff labels every row of a configuration of kind models "on the
 schematic" whatever netlist a cell has. Each run's cells.spice holds the extracted amplifier (358
 devices and 482 wiring capacitors). Worst is taken over the corners tt, ss_cold, ss_hot, ff_cold and
-ff_hot, or over 40 mismatch samples at ss_cold. The rows with no figure are parts not built yet, and
-they and the one row not met are listed in signoff/pending. The last five rows are the project's own.
-The trim-loss row is out of reach by analysis after three recorded attempts (doc/failures.rst, "Trim
-loss at the hot and cold corners"), and stands in signoff/pending with its best figure.
+ff_hot, or over 40 mismatch samples at ss_cold.
 
-`signoff run signoff/bilrot.toml` (kind models, the whole rotator) ended SIGNOFF OPEN, with only the rows in signoff/pending failing.
+The model row compares the Verilog-A model (model/bilrot.va), with its parameters fitted to the
+blocks at tt, against the transistors with the extracted amplifier. The two logic rows run the RTL in
+Icarus, the bench through ngspice's d_cosim around the model. The flow rows come from the stock
+OpenROAD flow, which routes its own Yosys synthesis of the RTL (1_2_yosys.v of the flow), timed in
+OpenSTA with the routed parasitics at the slow and fast Liberty corners, one at a time, with a 5 %
+derate. The main-function benches run the logic as the Yosys netlist of kit cells in build/ctrl, not
+the flow's netlist. LVS of the routed logic is not run, because the flow's LVS step fails as
+installed. These rows sit at tt because no analog corner bears on them.
+
+The last five rows are the project's own. The trim-loss row is not met, and is out of reach by
+analysis after three recorded attempts (doc/failures.rst, "Trim loss at the hot and cold corners").
+It stands in signoff/pending with its best figure, and it is the only item there.
+
+`signoff run signoff/bilrot.toml` (kind models, the whole rotator) ended SIGNOFF OPEN, with only the
+trim-loss row of signoff/pending failing and its four planted faults caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,12 +64,12 @@ loss at the hot and cold corners"), and stands in signoff/pending with its best 
 | supply current at 1.8 V, 27 C, typical, from a transient | at most 800 | 550.78 | uA | tt | 550.78 | 550.78 | met on the schematic |
 | transient of the whole circuit with its logic, eight codes 45 degrees apart, rms phase error after trim | at most 2.5 | 0.9501 | deg | ss_hot | 0.1249 | 0.9501 | met on the schematic |
 | transient of the whole circuit with its logic through all 32 codes, rms phase error after trim | at most 2.5 | 0.606 | deg | tt | 0.606 | 0.606 | met on the schematic |
-| difference between the rms phase error of the Verilog-A model and of the transistors | at most 0.5 |  | deg |  |  |  | not measured |
-| mismatches of the self-checking control logic bench | at most 0 |  | errors |  |  |  | not measured |
-| outputs still unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| routing and DRC violations left by the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| difference between the rms phase error of the Verilog-A model and of the transistors | at most 0.5 | 0.0062 | deg | tt | 0.0062 | 0.0062 | met on the schematic |
+| mismatches of the self-checking control logic bench | at most 0 | 0 | errors | tt | 0 | 0 | met |
+| outputs still unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| routing and DRC violations left by the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 13.99 | ns | tt | 13.99 | 13.99 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.3185 | ns | tt | 0.3185 | 0.3185 | met |
 | stretch: rms phase error at typical | at most 1.5 | 0.6194 | deg | tt | 0.6194 | 0.6194 | met on the schematic (stretch) |
 | stretch: HD3 at the worst code | at most -60 | -74.498 | dBc | ff_hot | -82.561 | -74.498 | met on the schematic (stretch) |
 | move of vcm when the input common mode is 20 mV above or below it, at code 8 | at most 5 | 1.4837 | mV | ss_hot | 0.53057 | 1.4837 | met on the schematic |
@@ -94,8 +105,12 @@ corner and prints the phase of every code:
     make main
 
 `make layout` writes the amplifier's GDS to build/gds/bilrot_ota.gds, and `make layout-plot` draws
-doc/bilrot_ota_layout.png from it. The test command builds everything from source, runs the unit tests
-and then the sign-off of every configuration:
+doc/bilrot_ota_layout.png from it. `make model` compiles the Verilog-A model model/bilrot.va with
+OpenVAF to build/model/bilrot.osdi. `make sweep` runs the model over the 16 trim codes and the 32
+phase codes at the five corners and writes doc/trim_sweep.csv and doc/trim_sweep.png (a recorded run,
+not part of CI). `make flow` runs the control logic through the OpenROAD flow into build/flow. The
+test command builds everything from source, runs the unit tests and then the sign-off of every
+configuration:
 
     make check
 
@@ -107,47 +122,49 @@ crossed-corner design runs (doc/crossings.rst) are not part of CI. They are repe
 
 Bilrot needs the `signoff` command, which judges every figure against the specification. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the list of open items. The other tools are ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout,
-GNU make, Python 3 with numpy, gdstk, pytest and matplotlib, and the sky130A PDK under `$PDK_ROOT`.
+the list of open items. The other tools are ngspice (with its d_cosim and Icarus interface), OpenVAF,
+Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`
+and OpenSTA, GNU make, Python 3 with numpy, gdstk, pytest and matplotlib, and the sky130A PDK under
+`$PDK_ROOT`.
 
 ## Bench CPU time
 
 Times were measured in the same clean-clone run of `.ci/run` on an 8-core machine, as the sum of the
 wall-clock time of every run of the bench (from each run's command and log files). Each ngspice run
 uses one thread, but runs shared the cores, so these figures are upper bounds on the CPU time. The
-whole of `.ci/run` took 46 minutes (42 in the clean-clone run of 10cdc04, before the network's
-resistors became short units and before the warm start), against the aim of about 30.
+whole of `.ci/run` took 48 minutes (36 in the clean-clone run of d8c9f3d, before the model, logic
+and flow benches and their faults), against the aim of about 30.
 
 | Bench | Runs | CPU minutes | Each run, minutes |
 |---|---|---|---|
-| phase | 5 corners and 40 ss_cold samples | 89.5 | 1.4 to 8.8 |
-| hd3 | 5 corners | 64.7 | 11.6 to 15.2 |
-| noise | 5 corners | 20.2 | 3.3 to 6.4 |
-| startup | 5 corners | 17.5 | 3.4 to 3.7 |
-| main | 5 corners | 17.3 | 2.9 to 4.8 |
-| main_full | tt | 9.6 | 9.6 |
-| offset | 40 ss_cold samples | 7.4 | 0.1 to 0.3 |
-| stability | 5 corners | 2.8 | 0.2 to 1.0 |
-| vcm | 5 corners | 2.5 | 0.4 to 0.6 |
-| vcm_loop | 5 corners | 2.0 | 0.2 to 0.7 |
-| headroom | 5 corners | 1.8 | 0.2 to 0.6 |
-| cmfb | 5 corners | 1.1 | 0.1 to 0.3 |
-| current | tt | 0.4 | 0.4 |
+| phase | 5 corners and 40 ss_cold samples | 84.8 | 1.3 to 8.0 |
+| hd3 | 5 corners | 58.9 | 10.4 to 14.4 |
+| main | 5 corners | 17.2 | 2.9 to 4.6 |
+| startup | 5 corners | 16.9 | 3.2 to 4.0 |
+| noise | 5 corners | 12.4 | 0.6 to 4.3 |
+| main_full | tt | 9.4 | 9.4 |
+| offset | 40 ss_cold samples | 6.8 | 0.1 to 0.3 |
+| flow | one run | 3.0 | 3.0 |
+| vcm | 5 corners | 2.7 | 0.4 to 0.7 |
+| stability | 5 corners | 2.5 | 0.3 to 0.9 |
+| vcm_loop | 5 corners | 2.2 | 0.2 to 0.7 |
+| model | tt | 2.1 | 2.1 |
+| headroom | 5 corners | 1.7 | 0.2 to 0.6 |
+| cmfb | 5 corners | 0.9 | 0.1 to 0.3 |
+| current | tt | 0.5 | 0.5 |
+| logic | one run | 0.2 | 0.2 |
 
-The sign-off of the whole rotator took 36 minutes of wall-clock time for its rows and 6.4 for its
-planted fault. The drawn amplifier's DRC, LVS and extraction took under half a minute together, its
-stability bench about one minute and its planted fault 11 s. The crossed configuration took under a
-minute.
+The sign-off of the whole rotator took 33 minutes of wall-clock time for its rows, which is about
+the bench total of 223 CPU minutes spread over 8 cores, and 11.4 minutes for its four planted faults,
+which run after the rows. The two circuit faults each rerun the phase bench at the five corners and
+take nearly all of that time; the two logic faults rerun the logic bench. The drawn amplifier's DRC,
+LVS and extraction took about half a minute together, its stability bench about one minute and its
+planted fault 11 s. The crossed configuration took one minute.
 
 The extracted amplifier has 358 devices against 86 in its schematic. It made every bench slower,
 most of all the phase bench with its mismatch samples, hd3, startup and noise. The ac and hd3 runs
-now start warm (doc/failures.rst, "Operating points fell back to gmin and source stepping"): one
+start warm (doc/failures.rst, "Operating points fell back to gmin and source stepping"): one
 operating point is solved and its node voltages are set as nodesets, so the later operating points
 of the run converge without gmin stepping, except at ff_cold, where the warm start is checked and
-left out. The phase bench took 90 minutes, against 118 in the run of 10cdc04. The hd3 bench is
-mostly its transients (about 10 minutes for the 32 codes at each corner), and the noise bench its 32
-.noise analyses: the tt noise deck of this run took 2.1 minutes with its warm nodesets and 2.0
-without them (both alone on the machine, timed by hand), so the warm start saved nothing there. In
-that run the noise bench still used the warm start; it no longer does, with the same figures (noise
-bench at tt and ff_cold, design runs). The planted faults rerun the phase bench at the five corners
-and the drawn amplifier's LVS.
+left out. The hd3 bench is mostly its transients (about 10 minutes for the 32 codes at each corner),
+and the noise bench its 32 .noise analyses.
