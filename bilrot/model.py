@@ -24,7 +24,7 @@ def core_wire_loads():
     """Estimated wire capacitance of the core on each net between blocks, F."""
     text = sim.CORE.read_text()
     loads = {node.lower(): float(value) * 1e-15 for node, value in WIRE_LOAD.findall(text)}
-    for node in ("i_p", "q_p", "sum_p", "out_p"):
+    for node in ("i_p", "q_p", "sum_p", "out_p", "out_n", "vcm"):
         if node not in loads:
             raise sim.SimulationError(f"no estimated wire load on {node} in {sim.CORE}")
     return loads
@@ -53,7 +53,7 @@ def echo_admittance(tag, source):
 QUAD_PORTS = ["in_p", "in_n", "i_p", "i_n", "q_p", "q_n"]
 
 
-def setting(temp):
+def temperature_lines(temp):
     return [] if temp is None else [f"option temp={temp}"]
 
 
@@ -63,7 +63,7 @@ def network_deck(vdd, drive, temp=None):
     lines += [f"vp{port} {port} bias dc 0 ac {1 if port == drive else 0}" for port in QUAD_PORTS]
     lines.append("xquad in_p in_n i_p i_n q_p q_n trim_3 trim_2 trim_1 trim_0 vdd 0 bilrot_quad")
     lines += [f"v{pin} {pin} 0 dc 0" for pin in sim.TRIM_PINS]
-    control = setting(temp)
+    control = temperature_lines(temp)
     for code in range(trim.TRIM_CODES):
         control += sim.alter_trim(code, vdd)
         control.append(f"ac lin 1 {sim.FREQ:g} {sim.FREQ:g}")
@@ -147,7 +147,7 @@ def fit_dac(conditions, vdd, temp=None, label="model"):
     lines += [f"v{pin} {pin} 0 dc 0" for pin in DAC_PINS]
 
     # Group n alone, driven from the input, then every group but n, driven from vcm
-    control = setting(temp)
+    control = temperature_lines(temp)
     for group in range(GROUPS):
         control += dac_levels(1 << group, vdd)
         control += ["alter vpin_p ac=1", "alter vpvcm ac=0", f"ac lin 1 {sim.FREQ:g} {sim.FREQ:g}"]
@@ -200,9 +200,8 @@ def amplifier_deck(vdd, freqs, temp=None):
              "cacp drive_p dcp 1", "cacn drive_n dcn 1",
              "vinp dcp inp dc 0", "vinn dcn inn dc 0",
              "rdcp out_p inn 1g", "rdcn out_n inp 1g",
-             f"cloadp out_p 0 2p", f"cloadn out_n 0 2p",
-             f"cwop out_p 0 {loads['out_p']:.4g}", f"cwon out_n 0 {loads['out_n'] if 'out_n' in loads else loads['out_p']:.4g}",
-             f"cwvcm vcm 0 {loads.get('vcm', 0.0):.4g}"]
+             "cloadp out_p 0 2p", "cloadn out_n 0 2p",
+             f"cwop out_p 0 {loads['out_p']:.4g}", f"cwon out_n 0 {loads['out_n']:.4g}", f"cwvcm vcm 0 {loads['vcm']:.4g}"]
 
     # Feedback legs into a summing node held at vcm
     for side in ("p", "n"):
@@ -210,7 +209,7 @@ def amplifier_deck(vdd, freqs, temp=None):
             leg = f"leg{side}{unit}"
             lines.append(f"xrf{side}{unit} out_{side} {leg} " + " ".join(resistor.split()[2:]).replace("vss", "0", 1))
             lines.append(f"xmf{side}{unit} {leg} vdd cmref 0 " + " ".join(switch.split()[4:]))
-    control = setting(temp) + [f"ac lin 1 {GAIN_FREQ:g} {GAIN_FREQ:g}"]
+    control = temperature_lines(temp) + [f"ac lin 1 {GAIN_FREQ:g} {GAIN_FREQ:g}"]
     control += sim.echo_point("gain", "real((v(out_p)-v(out_n))/(v(inp)-v(inn)))",
                               "imag((v(out_p)-v(out_n))/(v(inp)-v(inn)))")
     control.append("destroy all")
