@@ -292,8 +292,7 @@ def tool(name):
 
 def compile_verilog(folder, image, sources):
     command = [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-I", str(RTL), "-I", str(RESET_BENCH.parent),
-               "-o", str(image),
-               *map(str, sources)]
+               "-o", str(image), *map(str, sources)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
     (folder / f"{image.stem}.compile.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not image.is_file():
