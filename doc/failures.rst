@@ -116,6 +116,16 @@ nodesets and 2.0 without them (both alone on the machine, timed by hand), so the
 extra runs bought nothing there. Without it the noise bench gives the same figures, 36.909 nV/rtHz
 at tt and 32.985 at ff_cold (noise bench, one design run a corner).
 
+Why ff_cold still steps: the warm start leaves out every node within 50 mV of a rail, and at
+ff_cold the DAC's decode nodes among them are what Newton cannot find from zero. The ff_cold check
+deck of the phase bench (clean-clone run of 0492975, rerun by hand) still stepped with its 427
+nodesets written at full precision instead of six digits, and with itl1 raised to 300 and to 1000.
+With nodesets on the DAC decode nodes as well it converged directly; with nodesets on the rail
+nodes of the network or of the amplifier instead, it still stepped. The decode nodes change with the
+phase code, so nodesets on them would start every other code on the wrong rail. Not fixed: at
+ff_cold the phase bench runs without the warm start (8 minutes a run, against 3 at the other
+corners).
+
 vcm bench fell back to a transient at ff_cold
 ---------------------------------------------
 
