@@ -132,8 +132,9 @@ and OpenSTA, GNU make, Python 3 with numpy, gdstk, pytest and matplotlib, and th
 Times were measured in the same clean-clone run of `.ci/run` on an 8-core machine, as the sum of the
 wall-clock time of every run of the bench (from each run's command and log files). Each ngspice run
 uses one thread, but runs shared the cores, so these figures are upper bounds on the CPU time. The
-whole of `.ci/run` took 48 minutes (36 in the clean-clone run of d8c9f3d, before the model, logic
-and flow benches and their faults), against the aim of about 30.
+whole of `.ci/run` took 48 minutes (46 in the clean-clone run of 0492975, with the same benches,
+and 36 in that of d8c9f3d, before the model, logic and flow benches and their faults), against the
+aim of about 30.
 
 | Bench | Runs | CPU minutes | Each run, minutes |
 |---|---|---|---|
