@@ -6,7 +6,7 @@ import re
 
 import numpy
 
-from bilrot import measure, sim, trim
+from bilrot import sim, trim
 
 MODEL = sim.ROOT / "build" / "model" / "bilrot.osdi"
 GROUPS = 4
@@ -209,11 +209,8 @@ def amplifier_deck(vdd, freqs, temp=None):
             leg = f"leg{side}{unit}"
             lines.append(f"xrf{side}{unit} out_{side} {leg} " + " ".join(resistor.split()[2:]).replace("vss", "0", 1))
             lines.append(f"xmf{side}{unit} {leg} vdd cmref 0 " + " ".join(switch.split()[4:]))
-    control = temperature_lines(temp) + [f"ac lin 1 {GAIN_FREQ:g} {GAIN_FREQ:g}"]
-    control += sim.echo_point("gain", "real((v(out_p)-v(out_n))/(v(inp)-v(inn)))",
-                              "imag((v(out_p)-v(out_n))/(v(inp)-v(inn)))")
-    control.append("destroy all")
-    for freq in freqs:
+    control = temperature_lines(temp)
+    for freq in [GAIN_FREQ, *freqs]:
         control.append(f"ac lin 1 {freq:g} {freq:g}")
         control += sim.echo_point("gain", "real((v(out_p)-v(out_n))/(v(inp)-v(inn)))",
                                   "imag((v(out_p)-v(out_n))/(v(inp)-v(inn)))")
@@ -265,12 +262,20 @@ def fit_amplifier(conditions, vdd, temp=None, label="model"):
     worst = max(abs(cmath.phase(a / b)) for a, b in zip(found[1:], fitted))
     print(f"model fit: amplifier gain {gain:.1f}, gbw {gbw / 1e6:.2f} MHz, second pole {pole2 / 1e6:.2f} MHz, "
           f"worst phase residual {math.degrees(worst):.3f} deg", flush=True)
-    inputs = admittances(output, "input", len(FIT_FREQS))
+    inputs = admittances(output, "input", 1 + len(FIT_FREQS))[1:]
     c_input = numpy.mean([y.imag / (2 * math.pi * f) for y, f in zip(inputs, FIT_FREQS)])
     return {"gain": gain, "gbw": gbw, "pole2": pole2, "c_ota_in": float(c_input)}
 
 
 # The whole model
+
+def fit_with_trim(conditions):
+    """Parameters at the corner, and at the trim's 27 C and 1.8 V (the same fit where they coincide)."""
+    params = fit(conditions, conditions.vdd)
+    if (conditions.temp, conditions.vdd) == (sim.TRIM_TEMP, sim.TRIM_VDD):
+        return params, params
+    return params, fit(conditions, sim.TRIM_VDD, sim.TRIM_TEMP, label="trim")
+
 
 def fit(conditions, vdd, temp=None, label="model"):
     """Every model parameter at this corner's process, at supply vdd and temperature temp (default the corner's)."""
@@ -294,54 +299,37 @@ def fit(conditions, vdd, temp=None, label="model"):
     return params
 
 
-def model_circuit(params, vdd, trim_code=trim.MEASURE_TRIM_CODE):
-    """The model between the bench's source and loads, its pins held by sources at code 0."""
+def model_circuit(params, vdd, trim_code=trim.MEASURE_TRIM_CODE, signal="dc 0 ac 1", code_sources=True):
+    """The model between the bench's source and loads, its trim pins held by sources.
+
+    With code_sources, sources also hold its weight pins at code 0; otherwise the deck drives them.
+    """
     if not MODEL.is_file():
         raise sim.SimulationError(f"{MODEL} is missing: run make model")
     device = "nrot in_p in_n out_p out_n vcm " + " ".join(sim.TRIM_PINS + sim.CODE_PINS) + " vdd 0 bilrot"
-    levels = sim.code_levels(0, vdd) | sim.trim_levels(trim_code, vdd)
-    lines = sim.surroundings(vdd, device, "dc 0 ac 1", 0.0)
+    levels = sim.trim_levels(trim_code, vdd) | (sim.code_levels(0, vdd) if code_sources else {})
+    lines = sim.surroundings(vdd, device, signal, 0.0)
     lines.append(".model bilrot bilrot_model " + " ".join(f"{key}={value:.8g}" for key, value in params.items()))
-    lines += [f"v{pin} {pin} 0 dc {levels[pin]:.4g}" for pin in sim.TRIM_PINS + sim.CODE_PINS]
+    lines += [f"v{pin} {pin} 0 dc {level:.4g}" for pin, level in levels.items()]
     return lines
 
 
-def model_deck(title, circuit, control):
-    lines = [f"* {title}", ".control", f"pre_osdi {MODEL}", ".endc", *circuit, ".options reltol=1e-6",
-             ".control", "set num_threads=1", *control, ".endc", ".end"]
+def model_deck(title, circuit, control, options="reltol=1e-6"):
+    lines = [f"* {title}", ".control", f"pre_osdi {MODEL}", ".endc", *circuit]
+    if options:
+        lines.append(f".options {options}")
+    lines += [".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def model_sweeps(conditions, name, params, codes, trim_codes, vdd):
     """Complex gains of the model at 2 MHz, as {trim code: responses}, like sim.ac_sweeps."""
-    control = []
-    for trim_code in trim_codes:
-        control += sim.alter_trim(trim_code, vdd)
-        for code in codes:
-            control += sim.alter_code(code, vdd)
-            control.append(f"ac lin 1 {sim.FREQ:g} {sim.FREQ:g}")
-            control += sim.echo_point("ac", "real(v(out_p)-v(out_n))", "imag(v(out_p)-v(out_n))")
-            control.append("destroy all")
+    control = sim.sweep_lines(codes, trim_codes, vdd)
     output = sim.run(conditions, name, model_deck(name, model_circuit(params, vdd), control))
-    pairs = sim.points(output, "ac", len(codes) * len(trim_codes))
-    responses = [complex(real, imag) for real, imag in pairs]
-    return {trim_code: responses[index * len(codes):(index + 1) * len(codes)]
-            for index, trim_code in enumerate(trim_codes)}
+    return sim.sweep_responses(output, codes, trim_codes)
 
 
 def model_trim(conditions, params):
     """The trim procedure on the model die: codes 0 and 8 at the middle trim code, as a tester measures them."""
     found = model_sweeps(conditions, "model_trim", params, [0, 8], [trim.MEASURE_TRIM_CODE], sim.TRIM_VDD)
-    h0, h8 = found[trim.MEASURE_TRIM_CODE]
-    records = [trim.Record(code, trim.MEASURE_TRIM_CODE, abs(h), math.degrees(cmath.phase(h)))
-               for code, h in ((0, h0), (8, h8))]
-    position = trim.trim_position(records, phase_offset_deg=sim.AMPLIFIER_PHASE_DEG)
-    code = trim.code_for_position(position)
-    print(f"model trim: |H8|/|H0| = {abs(h8) / abs(h0):.4f}, position {position:.2f}, code {code}", flush=True)
-    return code, position
-
-
-def rms_and_spread(responses):
-    phases = [math.degrees(cmath.phase(response)) for response in responses]
-    gains = [abs(response) for response in responses]
-    return measure.rms_phase_error(phases), measure.gain_spread_db(gains), phases, gains
+    return sim.pick_trim(*found[trim.MEASURE_TRIM_CODE], "model trim")

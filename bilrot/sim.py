@@ -239,6 +239,33 @@ def ac_response(conditions, name, codes, trim_code, vdd, temp=None, cm_offset=0.
     return (found[0][trim_code], found[1]) if probe_leg else found[trim_code]
 
 
+def sweep_lines(codes, trim_codes, vdd):
+    """Control lines of one .ac at 2 MHz per phase code, for each trim code in turn."""
+    control = []
+    for trim_code in trim_codes:
+        control += alter_trim(trim_code, vdd)
+        for code in codes:
+            control += alter_code(code, vdd)
+            control.append(f"ac lin 1 {FREQ:g} {FREQ:g}")
+            control += echo_point("ac", "real(v(out_p)-v(out_n))", "imag(v(out_p)-v(out_n))")
+            control.append("destroy all")
+    return control
+
+
+def sweep_responses(output, codes, trim_codes):
+    """The complex gains that sweep_lines echoed, as {trim code: responses}."""
+    pairs = points(output, "ac", len(codes) * len(trim_codes))
+    responses = [complex(real, imag) for real, imag in pairs]
+    return {trim_code: responses[index * len(codes):(index + 1) * len(codes)] for index, trim_code in enumerate(trim_codes)}
+
+
+def figures(responses):
+    """rms phase error, gain spread, phases in deg and gains of a 32-code sweep."""
+    phases = [math.degrees(cmath.phase(response)) for response in responses]
+    gains = [abs(response) for response in responses]
+    return measure.rms_phase_error(phases), measure.gain_spread_db(gains), phases, gains
+
+
 def ac_sweeps(conditions, name, codes, trim_codes, vdd, temp=None, cm_offset=0.0, probe_leg=False, minutes=20):
     """Complex gains as ac_response, for each trim code in turn within one ngspice run, as {trim code: responses}.
 
@@ -250,20 +277,12 @@ def ac_sweeps(conditions, name, codes, trim_codes, vdd, temp=None, cm_offset=0.0
     if temp is not None:
         control.append(f"option temp={temp}")
     control.append(f"alter vsup dc={vdd}")
-    for trim_code in trim_codes:
-        control += alter_trim(trim_code, vdd)
-        for code in codes:
-            control += alter_code(code, vdd)
-            control.append(f"ac lin 1 {FREQ:g} {FREQ:g}")
-            control += echo_point("ac", "real(v(out_p)-v(out_n))", "imag(v(out_p)-v(out_n))")
-            control.append("destroy all")
+    control += sweep_lines(codes, trim_codes, vdd)
     if probe_leg:
         control += leg_probe()
     circuit = warm_start(conditions, name, static_circuit(conditions.vdd, cm_offset=cm_offset), control, vdd)
     output = run(conditions, name, deck(conditions, name, circuit, control), minutes)
-    pairs = points(output, "ac", len(codes) * len(trim_codes))
-    responses = [complex(real, imag) for real, imag in pairs]
-    found = {trim_code: responses[index * len(codes):(index + 1) * len(codes)] for index, trim_code in enumerate(trim_codes)}
+    found = sweep_responses(output, codes, trim_codes)
     if not probe_leg:
         return found
     (ru, gds), = points(output, "leg", 1)
@@ -275,10 +294,15 @@ def ac_sweeps(conditions, name, codes, trim_codes, vdd, temp=None, cm_offset=0.0
 def measure_trim(conditions, cm_offset=0.0):
     """Measure codes 0 and 8 at 27 C and 1.8 V on this sample, as a tester does, and return the trim code and position."""
     h0, h8 = ac_response(conditions, "trim", [0, 8], TRIM_MID, TRIM_VDD, TRIM_TEMP, cm_offset)
+    return pick_trim(h0, h8, "trim")
+
+
+def pick_trim(h0, h8, label):
+    """The trim procedure on the responses of codes 0 and 8 at the middle trim code, as (code, position)."""
     records = [trim.Record(code, TRIM_MID, abs(h), math.degrees(cmath.phase(h))) for code, h in ((0, h0), (8, h8))]
     position = trim.trim_position(records, phase_offset_deg=AMPLIFIER_PHASE_DEG)
     code = trim.code_for_position(position)
-    print(f"trim: |H8|/|H0| = {abs(h8) / abs(h0):.4f}, position {position:.2f}, code {code}", flush=True)
+    print(f"{label}: |H8|/|H0| = {abs(h8) / abs(h0):.4f}, position {position:.2f}, code {code}", flush=True)
     return code, position
 
 

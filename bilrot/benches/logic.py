@@ -9,13 +9,12 @@ import sys
 
 import numpy as np
 
-from bilrot import measure, sim, weights
+from bilrot import measure, model, sim, weights
 
 ROOT = sim.ROOT
 RTL = ROOT / "rtl"
 SHIM = ROOT / "tests" / "cases" / "bilrot_ctrl_shim.sv"
 RESET_BENCH = ROOT / "tests" / "cases" / "bilrot_ctrl_reset_tb.sv"
-MODEL = ROOT / "build" / "model" / "bilrot.osdi"
 
 CODES = weights.CODES
 VDD = 1.8
@@ -233,33 +232,9 @@ def phase_levels(code):
     return {f"phase_{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
-def model_lines(vdd):
-    device = ("nrot in_p in_n out_p out_n vcm " + " ".join(sim.TRIM_PINS + sim.CODE_PINS) + " vdd 0 bilrot")
-    lines = sim.surroundings(vdd, device, f"dc 0 ac 1 sin(0 {SIGNAL_PEAK} {sim.FREQ:g})", 0.0)
-    lines.append(".model bilrot bilrot_model")
-    return lines + [f"v{pin} {pin} 0 dc {level:.4g}" for pin, level in sim.trim_levels(TRIM, vdd).items()]
-
-
-def control(lines):
-    return [".control", f"pre_osdi {MODEL}", ".endc", ".control", "set num_threads=1", *lines, ".endc", ".end"]
-
-
-def ac_deck(vdd):
-    """The model with its weight pins held by sources, one .ac per code."""
-    lines = ["* Bilrot model phase per code", *model_lines(vdd)]
-    lines += [f"v{pin} {pin} 0 dc {level:.4g}" for pin, level in sim.code_levels(0, vdd).items()]
-    steps = []
-    for code in range(CODES):
-        steps += sim.alter_code(code, vdd)
-        steps.append(f"ac lin 1 {sim.FREQ:g} {sim.FREQ:g}")
-        steps += sim.echo_point("ac", "real(v(out_p)-v(out_n))", "imag(v(out_p)-v(out_n))")
-        steps.append("destroy all")
-    return "\n".join(lines + control(steps)) + "\n"
-
-
 def logic_deck(vdd, vvp, stimulus_file, data, vcd, stop):
-    """The model with its weight pins driven by the RTL through d_cosim and DAC bridges."""
-    lines = ["* Bilrot control logic around the model", *model_lines(vdd)]
+    """The model at its default parameters, its weight pins driven by the RTL through d_cosim and DAC bridges."""
+    lines = model.model_circuit({}, vdd, TRIM, f"dc 0 ac 1 sin(0 {SIGNAL_PEAK} {sim.FREQ:g})", code_sources=False)
     lines += [
         f"astimulus [{' '.join(CONTROL_PINS)}] stimulus",
         f'.model stimulus d_source(input_file="{stimulus_file}")',
@@ -278,7 +253,7 @@ def logic_deck(vdd, vvp, stimulus_file, data, vcd, stop):
         f"wrdata {data} {' '.join(DATA_COLUMNS)}",
         f"eprvcd {' '.join(CONTROL_PINS + CODE_BITS + WEIGHT_BITS)} > {vcd}",
     ]
-    return "\n".join(lines + control(steps)) + "\n"
+    return model.model_deck("Bilrot control logic around the model", lines, steps, options=None)
 
 
 # Tools
@@ -331,10 +306,9 @@ def run_reset(folder, table):
 
 
 def model_phases(conditions):
-    """Phase of every code against code 0 from the model's .ac, with its pins held by sources."""
-    output = sim.run(conditions, "logic_ac", ac_deck(VDD), minutes=5)
-    pairs = sim.points(output, "ac", CODES)
-    phases = [math.degrees(math.atan2(imag, real)) for real, imag in pairs]
+    """Phase of every code against code 0 from the model's .ac at its default parameters, pins held by sources."""
+    responses = model.model_sweeps(conditions, "logic_ac", {}, list(range(CODES)), [TRIM], VDD)[TRIM]
+    phases = [math.degrees(cmath.phase(response)) for response in responses]
     return [measure.wrap_deg(phase - phases[0]) for phase in phases]
 
 
@@ -444,8 +418,8 @@ def main():
         conditions = sim.Conditions.from_environment()
         for name in ("ngspice", "iverilog", "vvp"):
             tool(name)
-        if not MODEL.is_file():
-            raise BenchError(f"{MODEL} is missing: run make model")
+        if not model.MODEL.is_file():
+            raise BenchError(f"{model.MODEL} is missing: run make model")
 
         table = conditions.folder / "weights.hex"
         write_table(table)

@@ -7,9 +7,7 @@ def main():
     conditions = sim.Conditions.from_environment()
 
     # Fit the model to the blocks at the corner, and at the trim's 27 C and 1.8 V where they differ
-    params = model.fit(conditions, conditions.vdd)
-    at_trim = (conditions.temp, conditions.vdd) == (sim.TRIM_TEMP, sim.TRIM_VDD)
-    trim_params = params if at_trim else model.fit(conditions, sim.TRIM_VDD, sim.TRIM_TEMP, label="trim")
+    params, trim_params = model.fit_with_trim(conditions)
     for key, value in params.items():
         print(f"parameter {key} = {value:.6g}", flush=True)
 
@@ -20,9 +18,9 @@ def main():
     # Sweep the 32 codes on both
     codes = list(range(32))
     found = model.model_sweeps(conditions, "model", params, codes, [model_pick], conditions.vdd)[model_pick]
-    model_rms, model_spread, model_phases, model_gains = model.rms_and_spread(found)
+    model_rms, model_spread, model_phases, model_gains = sim.figures(found)
     found = sim.ac_sweeps(conditions, "transistors", codes, [transistor_pick], conditions.vdd)[transistor_pick]
-    transistor_rms, transistor_spread, transistor_phases, transistor_gains = model.rms_and_spread(found)
+    transistor_rms, transistor_spread, transistor_phases, transistor_gains = sim.figures(found)
 
     # Compare the errors code by code
     model_errors = measure.phase_errors(model_phases)

@@ -1,6 +1,5 @@
 """Phase accuracy after trim"""
 
-import cmath
 import math
 
 from bilrot import measure, sim, trim
@@ -21,12 +20,9 @@ def main():
                                      minutes=20 * len(trim_codes))
     errors, curves = {}, {}
     for trim_code in trim_codes:
-        phases = [math.degrees(cmath.phase(response)) for response in found[trim_code]]
-        gains = [abs(response) for response in found[trim_code]]
-        errors[trim_code] = measure.rms_phase_error(phases)
+        errors[trim_code], spread, phases, gains = sim.figures(found[trim_code])
         curves[trim_code] = phases, gains
-        print(f"trim code {trim_code:2d}: rms error {errors[trim_code]:.4f} deg, "
-              f"gain spread {measure.gain_spread_db(gains):.4f} dB", flush=True)
+        print(f"trim code {trim_code:2d}: rms error {errors[trim_code]:.4f} deg, gain spread {spread:.4f} dB", flush=True)
 
     # Report the picked trim code
     phases, gains = curves[pick]

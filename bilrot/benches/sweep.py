@@ -9,9 +9,7 @@ def main():
     conditions = sim.Conditions.from_environment()
 
     # Fit at the corner, and at the trim's 27 C and 1.8 V for the pick
-    params = model.fit(conditions, conditions.vdd)
-    at_trim = (conditions.temp, conditions.vdd) == (sim.TRIM_TEMP, sim.TRIM_VDD)
-    trim_params = params if at_trim else model.fit(conditions, sim.TRIM_VDD, sim.TRIM_TEMP, label="trim")
+    params, trim_params = model.fit_with_trim(conditions)
     pick, position = model.model_trim(conditions, trim_params)
 
     # Run all 16 by 32 codes in one deck
@@ -19,7 +17,7 @@ def main():
     found = model.model_sweeps(conditions, "sweep", params, list(range(32)), trim_codes, conditions.vdd)
     rows = []
     for trim_code in trim_codes:
-        rms, spread, _, _ = model.rms_and_spread(found[trim_code])
+        rms, spread, _, _ = sim.figures(found[trim_code])
         rows.append({"corner": conditions.corner, "trim_code": trim_code, "rms_error_deg": f"{rms:.4f}",
                      "gain_spread_db": f"{spread:.4f}", "picked": int(trim_code == pick)})
         print(f"trim code {trim_code:2d}: rms error {rms:.4f} deg, gain spread {spread:.4f} dB"
