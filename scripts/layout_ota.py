@@ -3,84 +3,32 @@
 import argparse
 import pathlib
 
-import gdstk
+from drawing import (HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, mim_unit, mos_row, read_schematic, res_marker,
+                     res_segment, snap, tap_ring, via1, via2)
 
-GRID = 0.005
-
-LAYER = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
-    "polyres": (66, 13), "met3_label": (70, 5),
-}
-
-# Transistors as in spice/bilrot_ota.spice: flavour, total W, L, fingers, drain, gate, source
-MOS = {
-    "M1": ("plvt", 1000, 0.35, 40, "s1p", "inp", "tail"),
-    "M2": ("plvt", 1000, 0.35, 40, "s1n", "inn", "tail"),
-    "M3": ("p", 234, 1, 26, "tail", "ib1", "vdd"),
-    "M4": ("p", 9, 1, 1, "ib1", "ib1", "vdd"),
-    "M5": ("n", 132, 2, 33, "s1p", "nfix", "sp"),
-    "M6": ("n", 132, 2, 33, "s1n", "nfix", "sn"),
-    "M7": ("nlvt", 12.75, 4, 3, "s1p", "cmd", "vss"),
-    "M8": ("nlvt", 12.75, 4, 3, "s1n", "cmd", "vss"),
-    "M9": ("p", 9, 1, 1, "nfix", "ib1", "vdd"),
-    "M10": ("n", 12, 2, 3, "nfix", "nfix", "sfix"),
-    "M11": ("nlvt", 42, 0.5, 7, "outp", "s1p", "vss"),
-    "M12": ("nlvt", 42, 0.5, 7, "outn", "s1n", "vss"),
-    "M13": ("p", 90, 1, 10, "outp", "ib2", "vdd"),
-    "M14": ("p", 90, 1, 10, "outn", "ib2", "vdd"),
-    "M15": ("p", 9, 1, 1, "ib2", "ib2", "vdd"),
-    "M16": ("plvt", 13, 1, 2, "cmd", "cm_gate", "ctail"),
-    "M17": ("plvt", 13, 1, 2, "cmr", "vcm", "ctail"),
-    "M18": ("p", 72, 1, 8, "ctail", "ibc", "vdd"),
-    "M19": ("p", 18, 1, 2, "ibc", "ibc", "vdd"),
-    "M20": ("nlvt", 12, 4, 3, "cmd", "cmd", "vss"),
-    "M21": ("nlvt", 12, 4, 3, "cmr", "cmr", "vss"),
-    "M22": ("plvt", 8, 1, 2, "bo", "vref", "btail"),
-    "M23": ("plvt", 8, 1, 2, "bd", "vcm_fb", "btail"),
-    "M24": ("p", 18, 1, 2, "btail", "ibc", "vdd"),
-    "M25": ("nlvt", 4, 2, 2, "bd", "bd", "vss"),
-    "M26": ("nlvt", 4, 2, 2, "bo", "bd", "vss"),
-    "M27": ("nlvt", 32, 2, 16, "vcm", "bo", "vss"),
-    "M28": ("p", 72, 1, 8, "vcm", "ibc", "vdd"),
-}
-
-# Resistor units: width, length, and each unit's two ends
-UNIT_LENGTH = {1.41: 10.5, 0.69: 20.1}
+SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_ota.spice"
 
 
-def chain(name, nets):
-    """Units named name+a, name+b, ... in series through nets."""
-    return {f"{name}{chr(97 + k)}": (nets[k], nets[k + 1]) for k in range(len(nets) - 1)}
+def devices(path=SCHEMATIC):
+    """Transistors, resistor units by width, unit lengths and capacitors of the amplifier's schematic."""
+    ports, found = read_schematic(path, "bilrot_ota")
+    mos, res, unit_length, cap = {}, {}, {}, {}
+    for device in found:
+        name, kind = device["name"], device["kind"]
+        if kind == "res":
+            width, length = device["w"], device["l"]
+            if unit_length.setdefault(width, length) != length:
+                raise SystemExit(f"layout: {name} is not the unit of width {width}")
+            res.setdefault(width, {})[name] = tuple(device["nets"])
+        elif kind == "cap":
+            cap[name] = (*device["nets"], device["w"], device["l"])
+        else:
+            drain, gate, source, _ = device["nets"]
+            mos[name] = (kind, device["w"], device["l"], int(device.get("nf", 1)), drain, gate, source)
+    return ports, mos, res, unit_length, cap
 
 
-RES = {
-    1.41: {
-        "R1": ("sp", "vss"), "R2": ("sn", "vss"),
-        **chain("R3", ["sfix"] + [f"r3_{k}" for k in range(1, 11)] + ["vss"]),
-        **{f"R4{c}": ("s1p", "zp") for c in "abc"},
-        **{f"R5{c}": ("s1n", "zn") for c in "abc"},
-        **chain("R11", ["bo", "r11_1", "r11_2", "r11_3", "zb"]),
-    },
-    0.69: {
-        **chain("R6", ["outp", "r6_1", "r6_2", "r6_3", "r6_4", "cm_sense"]),
-        **chain("R7", ["outn", "r7_1", "r7_2", "r7_3", "r7_4", "cm_sense"]),
-        **chain("R8", ["vdd", "r8_1", "r8_2", "r8_3", "r8_4", "r8_5", "vtap"]),
-        **chain("R9", ["vtap", "r9_1", "r9_2", "r9_3", "r9_4", "r9_5", "vref"]),
-        **chain("R10", ["vref", "r10_1", "r10_2", "r10_3", "r10_4", "r10_5", "vss"]),
-    },
-}
-
-# MIM capacitors: top plate, bottom plate, w, l
-CAP = {
-    "C1": ("zp", "outp", 28, 28), "C2": ("zn", "outn", 28, 28),
-    "C3": ("cm_sense", "outp", 10, 10), "C4": ("cm_sense", "outn", 10, 10),
-    "C5": ("vref", "vss", 50, 50), "C6": ("zb", "vcm", 35, 35), "C7": ("vcm", "vss", 32, 32),
-}
-
-PORTS = "inp inn outp outn vcm vcm_fb cm_sense cm_gate ib1 ib2 ibc vdd vss".split()
+PORTS, MOS, RES, UNIT_LENGTH, CAP = devices()
 
 # Vertical tracks of the side channels, innermost first; the two sides mirror pair by pair
 LEFT = "s1p sp zp outp inp cm_sense tail ib1 nfix sfix cmd cm_gate ctail ibc vss vdd".split()
@@ -148,63 +96,18 @@ ROWS = [
 CAP_ROWS = [["C1", "C2"], ["C3", "C4"], ["C5"], ["C6"], ["C7"]]
 
 # Drawing sizes in um
-SD = 0.5            # source and drain width between gates
 ISLAND_GAP = 1.0
 RING_GAP = 1.0      # from the outermost diffusion to the tap ring
-RING = 0.41
 RAIL = 0.4
 RAIL_PITCH = 0.8
-STUB = 0.26
 TRACK = 0.4
 TRACK_PITCH = 1.0
 ROW_GAP = 1.0
 GROUP_GAP = 3.0     # between the tap rings of groups in one row
 RES_GAP = 1.0       # between resistor segments
-HEAD = 2.08         # poly past the resistor body at each end
 CAP_GAP = 3.0
 CAP_BASE = 4.0
-LEDGE = 2.0         # bottom plate beyond capm, for its via3
-TAB = 1.0           # capacitor tabs on met4
 TRACK_CLEAR = 2.0   # tracks stay 1.34 um off capm
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-class Drawing:
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        if x1 > x0 and y1 > y0:
-            number, kind = LAYER[layer]
-            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
-
-    def cuts(self, layer, size, x0, y0, x1, y1, pitch):
-        """Fill a box with square cuts, centred in both directions."""
-        nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-        ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-        sx = (x0 + x1 - (nx - 1) * pitch - size) / 2
-        sy = (y0 + y1 - (ny - 1) * pitch - size) / 2
-        for i in range(nx):
-            for j in range(ny):
-                x, y = snap(sx + i * pitch), snap(sy + j * pitch)
-                self.box(layer, x, y, x + size, y + size)
-
-    def label(self, text, x, y):
-        number, kind = LAYER["met3_label"]
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
-
-
-def via1(d, x, y):
-    d.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-
-
-def via2(d, x, y):
-    d.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
 # MOS groups
@@ -266,69 +169,8 @@ def plan_mos(group):
 
 
 def draw_island(d, island, x0, y0, group):
-    w, length, pitch = island["w"], island["l"], SD + island["l"]
-    n = len(island["fingers"])
-    x1 = x0 + n * pitch + SD
-    d.box("diff", x0, y0, x1, y0 + w)
-    implant = "psdm" if group["type"] == "p" else "nsdm"
-    d.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w + 0.125)
-    top = y0 + w
-
-    # contact each source and drain
-    for k in range(n + 1):
-        cx = x0 + k * pitch + SD / 2
-        count = int((w - 0.2 - 0.17) / 0.34) + 1
-        lo = y0 + (w - (count - 1) * 0.34 - 0.17) / 2
-        for j in range(count):
-            d.box("licon", cx - 0.085, lo + j * 0.34, cx + 0.085, lo + j * 0.34 + 0.17)
-        hi = lo + (count - 1) * 0.34 + 0.17
-        d.box("li", cx - 0.085, lo - 0.08, cx + 0.085, hi + 0.08)
-        d.cuts("mcon", 0.17, cx - 0.085, lo, cx + 0.085, hi, 0.36)
-        d.box("met1", cx - STUB / 2, lo - 0.06, cx + STUB / 2, hi + 0.06)
-
-    # draw the gates, heads on top
-    d.box("npc", x0, top + 0.135, x1, top + 0.505)
-    for k in range(n):
-        gx = x0 + k * pitch + SD
-        d.box("poly", gx, y0 - 0.13, gx + length, top + 0.485)
-        count = int((length - 0.1 - 0.17) / 0.34) + 1
-        span = (count - 1) * 0.34 + 0.17
-        lo = gx + (length - span) / 2
-        for j in range(count):
-            d.box("licon", lo + j * 0.34, top + 0.235, lo + j * 0.34 + 0.17, top + 0.405)
-        pad = max(span + 0.16, 0.35)
-        cx = gx + length / 2
-        d.box("li", cx - pad / 2, top + 0.235, cx + pad / 2, top + 0.405)
-        if island["fingers"][0] != "D":
-            d.box("mcon", cx - 0.085, top + 0.235, cx + 0.085, top + 0.405)
-
-    # join a dummy's terminals in li
-    if island["fingers"][0] == "D":
-        d.box("li", x0 + SD / 2 - 0.085, y0 + 0.1, x1 - SD / 2 + 0.085, top + 0.405)
-        d.box("li", x0 + SD / 2 - 0.085, y0 + 0.02, x0 + SD / 2 + 0.085, top + 0.405)
-        d.box("li", x1 - SD / 2 - 0.085, y0 + 0.02, x1 - SD / 2 + 0.085, top + 0.405)
-    return x1
-
-
-def ring(d, x0, y0, x1, y1, kind, side_x):
-    """Tap ring with its li, and mcon plus met1 down the two sides."""
-    tap_implant = "nsdm" if kind == "p" else "psdm"
-    for bx0, by0, bx1, by1 in [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
-                               (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]:
-        d.box("tap", bx0, by0, bx1, by1)
-        d.box(tap_implant, bx0 - 0.125, by0 - 0.125, bx1 + 0.125, by1 + 0.125)
-        horizontal = bx1 - bx0 > by1 - by0
-        cx, cy = (bx0 + bx1) / 2, (by0 + by1) / 2
-        if horizontal:
-            d.box("li", bx0 + 0.12, cy - 0.085, bx1 - 0.12, cy + 0.085)
-            d.cuts("licon", 0.17, bx0 + 0.6, cy - 0.085, bx1 - 0.6, cy + 0.085, 0.5)
-        else:
-            d.box("li", cx - 0.085, by0 + 0.12, cx + 0.085, by1 - 0.12)
-            d.cuts("licon", 0.17, cx - 0.085, by0 + 0.6, cx + 0.085, by1 - 0.6, 0.5)
-            d.cuts("mcon", 0.17, cx - 0.085, by0 + 0.6, cx + 0.085, by1 - 0.6, 0.5)
-            side_x.append(cx)
-    if kind == "p":
-        d.box("nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    return mos_row(d, x0, y0, island["w"], island["l"], len(island["fingers"]), group["type"],
+                   dummy=island["fingers"][0] == "D")
 
 
 # Resistor groups
@@ -370,43 +212,7 @@ def plan_res(group):
     return group
 
 
-def draw_segment(d, x, y0, width, length):
-    """One res_high_po unit with its two heads, body from y0 + HEAD."""
-    x0, x1 = x - width / 2, x + width / 2
-    top = y0 + 2 * HEAD + length
-    d.box("poly", x0, y0, x1, top)
-    d.box("polyres", x0, y0 + HEAD, x1, top - HEAD)
-    d.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, top + 0.095)
-    slots = [x - 0.355, x + 0.355] if width > 1 else [x]
-    for lo, hi, li, met in [(y0 + 0.08, y0 + HEAD, (y0, y0 + HEAD + 0.08), (y0 + 0.03, y0 + HEAD + 0.055)),
-                            (top - HEAD, top - 0.08, (top - HEAD - 0.08, top), (top - HEAD - 0.055, top - 0.03))]:
-        for sx in slots:
-            d.box("licon", sx - 0.095, lo, sx + 0.095, hi)
-        d.box("li", x0, li[0], x1, li[1])
-        d.cuts("mcon", 0.17, x0 + 0.08, lo + 0.1, x1 - 0.08, hi - 0.1, 0.36)
-        d.box("met1", x0 + 0.05, met[0], x1 - 0.05, met[1])
-
-
 # Capacitors
-
-def draw_cap(d, cx, cy, w, l, side):
-    """One MIM unit facing side (-1 left, +1 right); returns the heights of its two tabs and the x of its ledge.
-
-    The bottom plate reaches met4 through via3 on a met3 ledge beyond the capm edge.
-    """
-    d.box("capm", cx - w / 2, cy - l / 2, cx + w / 2, cy + l / 2)
-    d.box("met4", cx - w / 2 + 0.2, cy - l / 2 + 0.2, cx + w / 2 - 0.2, cy + l / 2 - 0.2)
-    d.cuts("via3", 0.2, cx - w / 2 + 0.4, cy - l / 2 + 0.4, cx + w / 2 - 0.4, cy + l / 2 - 0.4, 0.8)
-    edge = cx + side * w / 2
-    ledge = edge + side * (0.2 + LEDGE)
-    d.box("met3", cx - side * (w / 2 + 0.2), cy - l / 2 - 0.2, ledge, cy + l / 2 + 0.2)
-    strip = edge + side * (0.2 + LEDGE / 2)
-    d.box("met4", strip - 0.4, cy - l / 2 + 0.2, strip + 0.4, cy - 0.5)
-    d.cuts("via3", 0.2, strip - 0.2, cy - l / 2 + 0.4, strip + 0.2, cy - 0.7, 0.4)
-    top_tab, bottom_tab = cy + l / 4, cy - l / 4
-    d.box("met4", edge - side * 0.5, top_tab - TAB / 2, edge + side * (0.2 + LEDGE + 0.5), top_tab + TAB / 2)
-    return top_tab, bottom_tab, strip
-
 
 def cap_column(y0):
     """Centres, tab side and size of every capacitor, stacked from y0."""
@@ -490,7 +296,7 @@ def build(out):
     # draw capacitors with tabs to the tracks
     tabs_at = {}
     for cap in caps:
-        top_tab, bottom_tab, strip = draw_cap(d, cap["x"], cap["y"], cap["w"], cap["l"], cap["side"])
+        top_tab, bottom_tab, strip = mim_unit(d, cap["x"], cap["y"], cap["w"], cap["l"], cap["side"])
         for net, ty, start in ((cap["top"], top_tab, None), (cap["bottom"], bottom_tab, strip)):
             facing = [x for x in track_x[net] if x * cap["side"] > 0]
             if not facing:
@@ -517,12 +323,7 @@ def build(out):
     unconnected = [net for net in PORTS if net not in rails_at]
     if unconnected:
         raise SystemExit(f"layout: ports without wires: {unconnected}")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib = gdstk.Library("bilrot", unit=1e-6, precision=1e-9)
-    lib.add(d.cell)
-    lib.write_gds(str(out))
-    (x0, y0), (x1, y1) = d.cell.bounding_box()
-    print(f"layout: wrote {out}, {len(d.cell.polygons)} shapes, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    d.write(out)
 
 
 def place(d, groups, y, track_x, tracked, rails_at, flip):
@@ -605,10 +406,9 @@ def place(d, groups, y, track_x, tracked, rails_at, flip):
             width = group["res"]
             segments = group["plan"]
             for segment in segments:
-                draw_segment(d, segment["x"] + shift, y_device, width, UNIT_LENGTH[width])
+                res_segment(d, segment["x"] + shift, y_device, width, UNIT_LENGTH[width])
             head_top = y_device + group["height"]
-            d.box("rpm", shift - 0.2, y_device - 0.2, shift + group["width"] + 0.2, head_top + 0.2)
-            d.box("psdm", shift - 0.11, y_device - 0.11, shift + group["width"] + 0.11, head_top + 0.11)
+            res_marker(d, shift, y_device, shift + group["width"], head_top)
             for a, b in zip(segments, segments[1:]):
                 for side, yy in (("top", head_top - HEAD), ("bottom", y_device)):
                     if a[side] == b[side]:
@@ -631,7 +431,7 @@ def place(d, groups, y, track_x, tracked, rails_at, flip):
         # draw the tap ring
         rx0, ry0, rx1, ry1 = group["ring"]
         sides = []
-        ring(d, rx0, ry0, rx1, ry1, group.get("type", "n"), sides)
+        tap_ring(d, rx0, ry0, rx1, ry1, group.get("type", "n"), sides)
         for sx in sides:
             if group["ring_side"] == "bottom":
                 stub(group.get("rail", "vss"), sx, ry1 - 0.2, "bottom")

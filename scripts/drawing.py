@@ -1,0 +1,285 @@
+# Bilrot drawing primitives
+
+import re
+from pathlib import Path
+
+import gdstk
+
+GRID = 0.005
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13),
+    "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
+    "met4_label": (71, 5),
+}
+
+# Drawing sizes in um
+SD = 0.5            # source and drain width between gates
+RING = 0.41         # tap ring width
+STUB = 0.26         # met1 stub on a contact column
+HEAD = 2.08         # poly past a resistor body at each end
+LEDGE = 2.0         # MIM bottom plate beyond capm, for its via3
+TAB = 1.0           # MIM tabs on met4
+
+FLAVOUR = {
+    "sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__nfet_01v8_lvt": "nlvt",
+    "sky130_fd_pr__pfet_01v8": "p", "sky130_fd_pr__pfet_01v8_lvt": "plvt",
+}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# Schematic
+
+def read_schematic(path, cell):
+    """Ports and devices of one subcircuit of a SPICE file.
+
+    Each device is a dict with name (the instance less its X), kind (a MOS flavour, "res" or "cap"),
+    nets in the instance's order and its numeric parameters.
+    """
+    lines, inside, ports = [], False, None
+    for raw in Path(path).read_text().splitlines():
+        text = raw.split("$")[0].rstrip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if lines:
+                lines[-1] += " " + text[1:]
+            continue
+        lines.append(text)
+    devices = []
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1] == cell
+            if inside:
+                ports = words[2:]
+            continue
+        if head == ".ends":
+            if inside:
+                break
+            continue
+        if not inside or not head.startswith("x"):
+            continue
+        params = {}
+        positional = []
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                params[key.lower()] = float(value)
+            else:
+                positional.append(word)
+        model = positional[-1]
+        if model in FLAVOUR:
+            kind, nets = FLAVOUR[model], positional[:4]
+        elif model.startswith("sky130_fd_pr__res_"):
+            kind, nets = "res", positional[:2]
+        elif model.startswith("sky130_fd_pr__cap_mim"):
+            kind, nets = "cap", positional[:2]
+        else:
+            raise SystemExit(f"drawing: {words[0]} in {cell} is no device the drawing knows ({model})")
+        devices.append({"name": words[0][1:], "kind": kind, "nets": nets, "model": model, **params})
+    if ports is None:
+        raise SystemExit(f"drawing: no subcircuit {cell} in {path}")
+    return ports, devices
+
+
+def bus_name(net):
+    """Port name of a bus bit as the layout labels it: trim_3 stays trim_3."""
+    return re.sub(r"\[(\d+)\]$", r"_\1", net)
+
+
+# Shapes
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            number, kind = LAYER[layer]
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
+
+    def cuts(self, layer, size, x0, y0, x1, y1, pitch):
+        """Fill a box with square cuts, centred in both directions."""
+        nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        sx = (x0 + x1 - (nx - 1) * pitch - size) / 2
+        sy = (y0 + y1 - (ny - 1) * pitch - size) / 2
+        for i in range(nx):
+            for j in range(ny):
+                x, y = snap(sx + i * pitch), snap(sy + j * pitch)
+                self.box(layer, x, y, x + size, y + size)
+
+    def label(self, text, x, y, layer="met3"):
+        """Port label on a metal, in the top cell."""
+        number, kind = LAYER[f"{layer}_label"]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
+
+    def write(self, out):
+        out.parent.mkdir(parents=True, exist_ok=True)
+        lib = gdstk.Library("bilrot", unit=1e-6, precision=1e-9)
+        lib.add(self.cell)
+        lib.write_gds(str(out))
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        print(f"layout: wrote {out}, {len(self.cell.polygons)} shapes, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+def via1(d, x, y):
+    d.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def via2(d, x, y):
+    d.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def via3(d, x, y):
+    d.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def via_stack(d, x, y, low, high):
+    """Vias with landing pads from metal low to metal high (1 to 4) at one spot."""
+    pads = {1: 0.32, 2: 0.32, 3: 0.4, 4: 0.4}
+    place = {1: via1, 2: via2, 3: via3}
+    for level in range(low, high):
+        place[level](d, x, y)
+    for level in range(low, high + 1):
+        half = pads[level] / 2
+        d.box(f"met{level}", x - half, y - half, x + half, y + half)
+
+
+# MOS fingers
+
+def mos_row(d, x0, y0, width, length, fingers, kind, dummy=False, gate_mcon=True):
+    """A row of fingers of one width and length sharing their diffusion, gates headed on top.
+
+    Every source and drain column is contacted up to a met1 stub. A dummy row has its terminals joined in li.
+    Returns the right end of the diffusion.
+    """
+    w, pitch = width, SD + length
+    n = fingers
+    x1 = x0 + n * pitch + SD
+    d.box("diff", x0, y0, x1, y0 + w)
+    implant = "psdm" if kind.startswith("p") else "nsdm"
+    d.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + w + 0.125)
+    top = y0 + w
+
+    # contact each source and drain
+    for k in range(n + 1):
+        cx = x0 + k * pitch + SD / 2
+        count = int((w - 0.2 - 0.17) / 0.34) + 1
+        lo = y0 + (w - (count - 1) * 0.34 - 0.17) / 2
+        for j in range(count):
+            d.box("licon", cx - 0.085, lo + j * 0.34, cx + 0.085, lo + j * 0.34 + 0.17)
+        hi = lo + (count - 1) * 0.34 + 0.17
+        d.box("li", cx - 0.085, lo - 0.08, cx + 0.085, hi + 0.08)
+        d.cuts("mcon", 0.17, cx - 0.085, lo, cx + 0.085, hi, 0.36)
+        d.box("met1", cx - STUB / 2, lo - 0.06, cx + STUB / 2, hi + 0.06)
+
+    # draw the gates, heads on top
+    d.box("npc", x0, top + 0.135, x1, top + 0.505)
+    for k in range(n):
+        gx = x0 + k * pitch + SD
+        d.box("poly", gx, y0 - 0.13, gx + length, top + 0.485)
+        count = int((length - 0.1 - 0.17) / 0.34) + 1
+        span = (count - 1) * 0.34 + 0.17
+        lo = gx + (length - span) / 2
+        for j in range(count):
+            d.box("licon", lo + j * 0.34, top + 0.235, lo + j * 0.34 + 0.17, top + 0.405)
+        pad = max(span + 0.16, 0.35)
+        cx = gx + length / 2
+        d.box("li", cx - pad / 2, top + 0.235, cx + pad / 2, top + 0.405)
+        if gate_mcon and not dummy:
+            d.box("mcon", cx - 0.085, top + 0.235, cx + 0.085, top + 0.405)
+
+    # join a dummy's terminals in li
+    if dummy:
+        d.box("li", x0 + SD / 2 - 0.085, y0 + 0.1, x1 - SD / 2 + 0.085, top + 0.405)
+        d.box("li", x0 + SD / 2 - 0.085, y0 + 0.02, x0 + SD / 2 + 0.085, top + 0.405)
+        d.box("li", x1 - SD / 2 - 0.085, y0 + 0.02, x1 - SD / 2 + 0.085, top + 0.405)
+    return x1
+
+
+def tap_ring(d, x0, y0, x1, y1, kind, side_x=None):
+    """Tap ring with its li, and mcon plus met1 down the two sides; kind is the devices' type inside.
+
+    The x of each side's contact column is appended to side_x.
+    """
+    tap_implant = "nsdm" if kind.startswith("p") else "psdm"
+    for bx0, by0, bx1, by1 in [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
+                               (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]:
+        d.box("tap", bx0, by0, bx1, by1)
+        d.box(tap_implant, bx0 - 0.125, by0 - 0.125, bx1 + 0.125, by1 + 0.125)
+        horizontal = bx1 - bx0 > by1 - by0
+        cx, cy = (bx0 + bx1) / 2, (by0 + by1) / 2
+        if horizontal:
+            d.box("li", bx0 + 0.12, cy - 0.085, bx1 - 0.12, cy + 0.085)
+            d.cuts("licon", 0.17, bx0 + 0.6, cy - 0.085, bx1 - 0.6, cy + 0.085, 0.5)
+        else:
+            d.box("li", cx - 0.085, by0 + 0.12, cx + 0.085, by1 - 0.12)
+            d.cuts("licon", 0.17, cx - 0.085, by0 + 0.6, cx + 0.085, by1 - 0.6, 0.5)
+            d.cuts("mcon", 0.17, cx - 0.085, by0 + 0.6, cx + 0.085, by1 - 0.6, 0.5)
+            if side_x is not None:
+                side_x.append(cx)
+    if kind.startswith("p"):
+        d.box("nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+
+# Resistors
+
+def res_segment(d, x, y0, width, length):
+    """One res_high_po unit with its two heads, body from y0 + HEAD; rpm and psdm are the caller's.
+
+    Each head ends in a met1 pad.
+    """
+    x0, x1 = x - width / 2, x + width / 2
+    top = y0 + 2 * HEAD + length
+    d.box("poly", x0, y0, x1, top)
+    d.box("polyres", x0, y0 + HEAD, x1, top - HEAD)
+    d.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, top + 0.095)
+    slots = [x - 0.355, x + 0.355] if width > 1 else [x]
+    for lo, hi, li, met in [(y0 + 0.08, y0 + HEAD, (y0, y0 + HEAD + 0.08), (y0 + 0.03, y0 + HEAD + 0.055)),
+                            (top - HEAD, top - 0.08, (top - HEAD - 0.08, top), (top - HEAD - 0.055, top - 0.03))]:
+        for sx in slots:
+            d.box("licon", sx - 0.095, lo, sx + 0.095, hi)
+        d.box("li", x0, li[0], x1, li[1])
+        d.cuts("mcon", 0.17, x0 + 0.08, lo + 0.1, x1 - 0.08, hi - 0.1, 0.36)
+        d.box("met1", x0 + 0.05, met[0], x1 - 0.05, met[1])
+    return top
+
+
+def res_marker(d, x0, y0, x1, y1):
+    """rpm and psdm over an array of segments whose poly spans x0..x1, y0..y1."""
+    d.box("rpm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    d.box("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+
+
+# Capacitors
+
+def mim_unit(d, cx, cy, w, l, side):
+    """One MIM unit facing side (-1 left, +1 right); returns the heights of its two tabs and the x of its ledge.
+
+    The top plate is met4 over capm. The bottom plate reaches met4 through via3 on a met3 ledge beyond the capm
+    edge, and its met4 tab leaves at the lower quarter, the top plate's at the upper quarter.
+    """
+    d.box("capm", cx - w / 2, cy - l / 2, cx + w / 2, cy + l / 2)
+    d.box("met4", cx - w / 2 + 0.2, cy - l / 2 + 0.2, cx + w / 2 - 0.2, cy + l / 2 - 0.2)
+    d.cuts("via3", 0.2, cx - w / 2 + 0.4, cy - l / 2 + 0.4, cx + w / 2 - 0.4, cy + l / 2 - 0.4, 0.8)
+    edge = cx + side * w / 2
+    ledge = edge + side * (0.2 + LEDGE)
+    d.box("met3", cx - side * (w / 2 + 0.2), cy - l / 2 - 0.2, ledge, cy + l / 2 + 0.2)
+    strip = edge + side * (0.2 + LEDGE / 2)
+    d.box("met4", strip - 0.4, cy - l / 2 + 0.2, strip + 0.4, cy - 0.5)
+    d.cuts("via3", 0.2, strip - 0.2, cy - l / 2 + 0.4, strip + 0.2, cy - 0.7, 0.4)
+    top_tab, bottom_tab = cy + l / 4, cy - l / 4
+    d.box("met4", edge - side * 0.5, top_tab - TAB / 2, edge + side * (0.2 + LEDGE + 0.5), top_tab + TAB / 2)
+    return top_tab, bottom_tab, strip
