@@ -1,13 +1,15 @@
-# Amplifier layout
+# Block layouts, one drawing script a block
 
 .PHONY: layout layout-plot
 
-layout: build/gds/bilrot_ota.gds
+LAYOUTS := $(patsubst scripts/layout_%.py,build/gds/bilrot_%.gds,$(wildcard scripts/layout_*.py))
 
-build/gds/bilrot_ota.gds: scripts/layout_ota.py
-	python3 scripts/layout_ota.py --out $@
+layout: $(LAYOUTS)
 
-layout-plot: doc/bilrot_ota_layout.png
+build/gds/bilrot_%.gds: scripts/layout_%.py scripts/drawing.py spice/bilrot_%.spice
+	python3 scripts/layout_$*.py --out $@
 
-doc/bilrot_ota_layout.png: build/gds/bilrot_ota.gds scripts/plot_layout.py
+layout-plot: $(patsubst build/gds/%.gds,doc/%_layout.png,$(LAYOUTS))
+
+doc/%_layout.png: build/gds/%.gds scripts/plot_layout.py
 	python3 scripts/plot_layout.py $< $@
