@@ -3,9 +3,18 @@
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test signoff check main clean
+PACKAGES := pytest matplotlib gdstk
 
-all: gmid ctrl layout model
+.PHONY: all packages test signoff check main clean
+
+all: packages gmid ctrl layout model
+
+# Install the Python packages that the scripts and tests import
+packages: build/packages.stamp
+
+build/packages.stamp:
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+	mkdir -p build && touch $@
 
 include mk/gmid.mk
 include mk/ctrl.mk
