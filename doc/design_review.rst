@@ -7,7 +7,10 @@ test that covers it. Severity is serious where a binding row would fail and mode
 or a bench would hide a fault. Cases A1 to A3 come from a second reading of the plan and the
 specification. R11 to R16 come from a reading of the first circuit, with decks written apart from the
 benches and the short benches run at crossings of the specification's ranges, and R17 to R21 from a
-reading of the plan for the drawn amplifier. C1 to C3 are the crossings at which a block failed
+reading of the plan for the drawn amplifier. R22 to R29 come from a reading of the drawn amplifier's
+landing and of the plan for the drawn network, DACs and bias, the second rotator and power-down.
+R22, R23, R25 and R29 belong to the second rotator and to the vcm block that it needs, which are not
+built yet; their rows stand in signoff/pending. C1 to C3 are the crossings at which a block failed
 (doc/crossings.rst).
 
 .. list-table::
@@ -168,6 +171,61 @@ reading of the plan for the drawn amplifier. C1 to C3 are the crossings at which
      - The cell carries the buffer's break as the pins vcm and vcm_fb, and a vcm loop bench measures
        it at codes 0 and 8
      - vcm_loop bench (row vcm_loop_margin, at least 45 deg) at every corner and crossing
+   * - R22
+     - The second rotator's isolation cannot reach 0.1 deg through a shared network: at tt the
+       amplifier's gain at 2 MHz is about 66, so the other rotator's selected legs feed about 0.03 of
+       the I and Q signal back into the shared nodes, about 1.8 deg peak to peak
+     - serious
+     - Isolation row of the second rotator at most 3.0 deg peak to peak, each output's rows taken
+       with the other rotator held at one code
+     - isolation figures of the second rotator's phase bench at every corner (not built yet)
+   * - R23
+     - Two DACs on one network halve the signal power at I and Q, so the second rotator's noise
+       reaches about 60 nV/rtHz at ss_hot
+     - serious
+     - The second rotator's noise row is the project's own, at most 65 nV/rtHz
+     - the second rotator's noise bench at every corner (not built yet)
+   * - R24
+     - The CPU table added the wall-clock times of runs that shared eight cores (223 minutes)
+       while the whole run used 149 CPU minutes, and two cores would take about 115 of CI's 120
+       minutes once three more blocks are extracted
+     - serious
+     - Each bench's CPU is measured as user and system time, the whole of .ci/run stays within 200
+       CPU minutes, and every operating point is made to converge directly
+     - the README's CPU table and the total from /usr/bin/time of the clean-clone run
+   * - R25
+     - All of the single rotator's 550.8 uA flows in the amplifier cell with its vcm section, so
+       two cells draw 1,101.6 uA against 1,100
+     - moderate
+     - The vcm divider and buffer become their own block, one for both rotators
+     - the second rotator's current bench (not built yet)
+   * - R26
+     - A circuit fault reaches the model only through the block fits, so the agreement row moves by
+       about 0 while both sides move from 0.6 to 5.4 deg
+     - moderate
+     - Row model_rms_error on the model's own rms phase error at tt, at most 2.5 deg, which the
+       leg-width fault names
+     - model bench at tt and the fault tests/faults/dac_group3_leg_width.patch
+   * - R27
+     - The trim-loss row listed three sentences as its attempts, which the sign-off reads as missing
+       record files
+     - moderate
+     - One record file for each attempt under doc/attempts, named by out_of_reach
+     - sign-off of the whole rotator, which notes the row as unmet and recorded out of reach
+   * - R28
+     - The amplifier's drawing script kept its own table of device sizes, which lagged the schematic
+       at several resizes
+     - moderate
+     - One drawing module (scripts/drawing.py), and every drawing script reads the devices, sizes and
+       nets from its block's schematic. A slip in a generator then reaches both views, so a planted
+       generator fault is caught by the drawn DAC's own row
+     - LVS of every drawn block, and the DAC generator fault in signoff/bilrot_dac.toml
+   * - R29
+     - The vcm buffer's loop has 49.0 deg at ff_hot against a row of 45, and a second rotator
+       doubles its load
+     - moderate
+     - The buffer is redesigned in its own block for both rotators' load
+     - the vcm loop bench on the single and second rotator (not built yet)
    * - C1
      - fs, 1.62 V, 85 C: headroom -110 to -112 mV (cmfb pair), vcm_shift 15.6 to 19.8 mV
      - serious
