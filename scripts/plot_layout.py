@@ -47,7 +47,10 @@ def main():
     for polygon in polygons:
         by_layer.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
 
-    figure, axes = plt.subplots(figsize=(4.5, 9))
+    # size the figure to the cell
+    (x0, y0), (x1, y1) = top.bounding_box()
+    height = min(9.0, max(2.5, 4.5 * (y1 - y0) / (x1 - x0)))
+    figure, axes = plt.subplots(figsize=(4.5, height))
     handles = []
     for key, name, colour in COLOURS:
         shapes = by_layer.get(key, [])
@@ -55,7 +58,6 @@ def main():
             continue
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.55))
         handles.append(plt.Rectangle((0, 0), 1, 1, color=colour, alpha=0.55, label=name))
-    (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_xlim(x0 - 2, x1 + 2)
     axes.set_ylim(y0 - 2, y1 + 2)
     axes.set_aspect("equal")
@@ -65,7 +67,7 @@ def main():
     axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
     figure.tight_layout()
     args.png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(args.png, dpi=110)
+    figure.savefig(args.png, dpi=110, bbox_inches="tight")
     print(f"plot: wrote {args.png}, {args.png.stat().st_size // 1024} kB")
 
 
