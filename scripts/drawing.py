@@ -283,3 +283,12 @@ def mim_unit(d, cx, cy, w, l, side):
     top_tab, bottom_tab = cy + l / 4, cy - l / 4
     d.box("met4", edge - side * 0.5, top_tab - TAB / 2, edge + side * (0.2 + LEDGE + 0.5), top_tab + TAB / 2)
     return top_tab, bottom_tab, strip
+
+
+def gate_pads(d, x0, top, length, fingers):
+    """Poly pads under the gate contacts of a mos_row whose gates are too short to enclose a contact."""
+    if length >= 0.27:
+        return
+    for k in range(fingers):
+        cx = x0 + k * (SD + length) + SD + length / 2
+        d.box("poly", cx - 0.135, top + 0.155, cx + 0.135, top + 0.485)

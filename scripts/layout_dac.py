@@ -3,7 +3,7 @@
 import argparse
 import pathlib
 
-from drawing import HEAD, RING, SD, STUB, Drawing, mos_row, read_schematic, res_marker, res_segment, tap_ring, via1, via2
+from drawing import HEAD, RING, SD, STUB, Drawing, gate_pads, mos_row, read_schematic, res_marker, res_segment, tap_ring, via1, via2
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_dac.spice"
 CELL = "bilrot_dac"
@@ -124,13 +124,6 @@ def decode_islands(schematic):
         gates = [mag] + (["sign"] if k == 0 else [])
         pmos.append((chain, [schematic.between(a, b, g) for a, b, g in zip(chain, chain[1:], gates)]))
     return nmos, pmos
-
-
-def short_heads(d, x0, top, length, fingers):
-    """Poly pads under the gate contacts of fingers shorter than a contact."""
-    for k in range(fingers):
-        cx = x0 + k * (SD + length) + SD + length / 2
-        d.box("poly", cx - 0.135, top + 0.155, cx + 0.135, top + 0.485)
 
 
 class Bands:
@@ -264,7 +257,7 @@ def build(out, path=SCHEMATIC):
                 if (device["w"], device["l"]) != (switch_w, switch_l):
                     raise SystemExit(f"layout: {device['name']} is not the size of the other switches")
             mos_row(d, x0, y_sw, switch_w, switch_l, 2, "n")
-            short_heads(d, x0, top, switch_l, 2)
+            gate_pads(d, x0, top, switch_l, 2)
             x_first = x0 if x_first is None else x_first
             x_last = x0 + island
             for k, device in enumerate(devices):
@@ -317,7 +310,7 @@ def build(out, path=SCHEMATIC):
         shift = left + RING_GAP + RING
         for x0, w, length, chain, devices in group["islands"]:
             mos_row(d, shift + x0, y_dec, w, length, len(devices), group["kind"])
-            short_heads(d, shift + x0, y_dec + w, length, len(devices))
+            gate_pads(d, shift + x0, y_dec + w, length, len(devices))
             for k, net in enumerate(chain):
                 if net in decode_nets:
                     bands.stub("outputs", net, shift + x0 + k * (SD + length) + SD / 2, y_dec + w / 2)
