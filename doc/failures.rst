@@ -212,6 +212,62 @@ Cause: the layout script's device table lagged the schematic.
 Fix: the table was brought back in line after each change, and LVS in
 ``signoff run signoff/bilrot_ota.toml`` holds the two together.
 
+Network capacitor vias off the grid
+-----------------------------------
+
+The first drawing of the quadrature network failed KLayout's via3.2 and Magic's via3 spacing rule at
+56 places each (``signoff run signoff/bilrot_quad.toml --only drc,lvs``).
+
+Cause: unit lengths such as 40.107 um put the centres of the tabs and of the via columns off the
+5 nm grid. Each cut was snapped on its own, so some pairs ended 0.195 um apart.
+
+Fix: every capacitor unit length is a multiple of 0.02 um, in the schematic and as drawn.
+
+Network resistor units under Magic's least body
+-----------------------------------------------
+
+Magic refused every 0.5 um res_high_po unit of the network (P+poly.1a, "xhrpoly width < 0.35", 38
+places), while KLayout's deck passed them.
+
+Cause: Magic reads a res_high_po body 0.08 um shorter at each end than the kit's length, so the
+kit's least length of 0.5 um reads as 0.34 um.
+
+Fix: the units are 0.51 um long. R rises by 0.57 % (1502.3 to 1510.9 Ohm at tt), and every capacitor
+unit is 0.57 % shorter, so that w R C stays where it was. The phase bench at tt on the schematic
+network read 0.6198 deg and trim code 6 after the change, against 0.6194 deg and code 6 before. At
+ss_hot the rms error rose from 0.935 to 0.975 deg, and the trim loss from 0.169 to 0.243 deg,
+because the fixed capacitors became sixteen 30 um units each: the kit's capacitor corners move every
+plate edge by the same amount, which changes a small unit more than a large plate.
+
+Floating lowpass switch nodes in the network bench
+--------------------------------------------------
+
+The first network bench at ff_cold needed gmin stepping at 8 of its 16 operating points (31 with
+the schematic network).
+
+Cause: a lowpass trim unit's switch node floats while its bit is off, and Newton cannot place it.
+
+Fix: the bench sets a nodeset of 0 V on the lowpass switch nodes, where they sit at every trim code.
+Every corner then converges directly.
+
+Extracted network capacitors 4.5 % above the schematic
+------------------------------------------------------
+
+With the extracted network in the whole rotator, |Q|/|I| rose by 4.7 % and the trim code fell by one
+at every corner (phase bench, design runs: position 5.21 at tt, 0.90 at ss_hot, 0.78 at ff_cold,
+against 6.18, 1.62 and 1.50 on the schematic network).
+
+Cause: Magic adds about 108 fF to each 30 um unit (about 4.5 %) for the met4 top-plate strap over the
+met3 bottom plate, on top of the MIM device. The capm plate lies between the two and is on the
+strap's net, so that coupling is shielded in the real structure, and the kit's MIM model is fitted
+to cells that draw the same strap.
+
+Fix: none. The design keeps the kit's values, and every row of the whole rotator is judged on Magic's
+netlist as the sign-off extracts it. At ss_hot and ff_cold the trim position then lies less than one
+code from the low end of the range (0.90 and 0.78), against the design's aim of a full code inside
+either end. The procedure still picks a code there, and its refusal of a ratio beyond the range is
+unchanged.
+
 Planted layout fault that shorted the capacitors
 -------------------------------------------------
 
