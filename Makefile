@@ -4,6 +4,8 @@ PYTHON ?= python3
 export TMPDIR := /tmp
 
 PACKAGES := pytest matplotlib gdstk
+CONFIGS := signoff/bilrot_quad.toml signoff/bilrot_dac.toml signoff/bilrot_bias.toml signoff/bilrot_ota.toml \
+           signoff/bilrot.toml signoff/bilrot_crossed.toml
 
 .PHONY: all packages test signoff check main clean
 
@@ -27,7 +29,7 @@ test: all
 
 # Run every configuration, then fail if any did
 signoff: all
-	status=0; for config in signoff/bilrot.toml signoff/bilrot_ota.toml signoff/bilrot_crossed.toml; do \
+	status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
