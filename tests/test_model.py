@@ -45,6 +45,19 @@ def test_line_fit_known_answer_and_refusal():
         model.line_fit(codes, bent, "bent C")
 
 
+def test_line_fit_judged_against_a_larger_scale():
+    # A 0.5 pF parasitic bent by 0.05 pF fails alone and passes beside 40 pF, not beside 4 pF
+    codes = list(range(16))
+    small = [0.5e-12 + 0.03e-12 * code for code in codes]
+    small[7] += 0.05e-12
+    with pytest.raises(sim.SimulationError):
+        model.line_fit(codes, small, "Q node C")
+    fixed, step = model.line_fit(codes, small, "Q node C", scale=40e-12)
+    assert fixed == pytest.approx(0.5e-12, rel=0.05)
+    with pytest.raises(sim.SimulationError):
+        model.line_fit(codes, small, "Q node C", scale=4e-12)
+
+
 def test_mean_of_refuses_spread_and_sign():
     assert model.mean_of([1500.0, 1501.0], "R") == pytest.approx(1500.5)
     with pytest.raises(sim.SimulationError):
