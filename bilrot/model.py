@@ -135,8 +135,21 @@ def mean_of(values, what):
 
 DAC_PORTS = ["in_p", "in_n", "sum_p", "sum_n", "vcm"]
 DAC_PINS = ["sign", "mag_3", "mag_2", "mag_1", "mag_0"]
-LEG = "xdac.xrleg_p0_0"
-SWITCH = "xdac.xmsp_p0_0"
+DAC = sim.ROOT / "spice" / "bilrot_dac.spice"
+DAC_LEG = re.compile(r"^(XRleg_p0_0|XMsp_p0_0)\s+(.*)$", re.M | re.I)
+
+
+def dac_unit_leg():
+    """A copy of the DAC's group 0 leg and its sum_p switch, from bias through probe_leg back to bias.
+
+    The extracted DAC's devices are renumbered, so its own leg cannot be probed by name.
+    """
+    found = {name.lower(): rest.split("$")[0].split() for name, rest in DAC_LEG.findall(DAC.read_text())}
+    if set(found) != {"xrleg_p0_0", "xmsp_p0_0"}:
+        raise sim.SimulationError(f"no unit leg XRleg_p0_0, XMsp_p0_0 in {DAC}")
+    resistor, switch = found["xrleg_p0_0"], found["xmsp_p0_0"]
+    return [f"xrprobe bias probe_leg 0 {' '.join(resistor[3:])}",
+            f"xmprobe probe_leg vdd bias 0 {' '.join(switch[4:])}"]
 
 
 def dac_levels(magnitude, vdd):
@@ -150,6 +163,7 @@ def fit_dac(conditions, vdd, temp=None, label="model"):
     lines += [f"vp{port} {port} bias dc 0 ac 0" for port in DAC_PORTS]
     lines.append("xdac in_p in_n sum_p sum_n vcm sign mag_3 mag_2 mag_1 mag_0 vdd 0 bilrot_dac")
     lines += [f"v{pin} {pin} 0 dc 0" for pin in DAC_PINS]
+    lines += dac_unit_leg()
 
     # Group n alone, driven from the input, then every group but n, driven from vcm
     control = temperature_lines(temp)
@@ -162,12 +176,12 @@ def fit_dac(conditions, vdd, temp=None, label="model"):
         control += ["alter vpin_p ac=0", "alter vpvcm ac=1", f"ac lin 1 {sim.FREQ:g} {sim.FREQ:g}"]
         control += echo_admittance("fill", "vpsum_p") + ["destroy all"]
 
-    # Summing node, and the unit leg of group 0 at its operating point
+    # Summing node, and a copy of the unit leg at its operating point
     control += dac_levels(1, vdd)
     control += ["alter vpin_p ac=0", "alter vpvcm ac=0", "alter vpsum_p ac=1", f"ac lin 1 {sim.FREQ:g} {sim.FREQ:g}"]
     control += echo_admittance("sum", "vpsum_p") + ["destroy all", "op"]
-    control += sim.echo_point("leg", f"@r.{LEG}.rbody[resistance] + @r.{LEG}.rhead[resistance]",
-                              f"@m.{SWITCH}.msky130_fd_pr__nfet_01v8[gds]")
+    control += sim.echo_point("leg", "@r.xrprobe.rbody[resistance] + @r.xrprobe.rhead[resistance]",
+                              "@m.xmprobe.msky130_fd_pr__nfet_01v8[gds]")
     output = sim.run(conditions, f"{label}_dac", sim.deck(conditions, "weight DAC", lines, control, options="reltol=1e-4"))
 
     (r_unit, gds), = sim.points(output, "leg", 1)

@@ -96,3 +96,18 @@ def test_compiled_model_rotates_the_right_way(tmp_path):
         table_error = measure.wrap_deg(math.degrees(math.atan2(k1, k2)) - weights.STEP_DEG * code)
         assert abs(error) <= abs(table_error) + 2.0, f"code {code} is {error:.2f} deg off"
     assert measure.rms_phase_error(phases) < 1.5
+
+
+def test_dac_unit_leg_copies_the_schematic_leg(tmp_path, monkeypatch):
+    resistor, switch = model.dac_unit_leg()
+    assert resistor.split()[:3] == ["xrprobe", "bias", "probe_leg"]
+    assert "w=1.41" in resistor and "l=96.49" in resistor
+    assert switch.split()[:5] == ["xmprobe", "probe_leg", "vdd", "bias", "0"]
+    assert "w=6" in switch
+
+    # A DAC without its group 0 leg cannot be probed
+    broken = tmp_path / "bilrot_dac.spice"
+    broken.write_text(model.DAC.read_text().replace("XRleg_p0_0", "XRleg_p0_9"))
+    monkeypatch.setattr(model, "DAC", broken)
+    with pytest.raises(sim.SimulationError):
+        model.dac_unit_leg()
