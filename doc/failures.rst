@@ -268,6 +268,33 @@ code from the low end of the range (0.90 and 0.78), against the design's aim of 
 either end. The procedure still picks a code there, and its refusal of a ratio beyond the range is
 unchanged.
 
+Model fit refused the extracted network
+---------------------------------------
+
+With the extracted network, the model bench at tt stopped: the Q node's own capacitance did not
+follow fixed + step x code within 0.5 % (worst residual 9.6 %, model bench, design run).
+
+Cause: that capacitance is a parasitic of 0.54 to 0.94 pF beside the 39 to 77 pF highpass capacitor,
+and the drawn trim wiring bends it by about 0.09 pF over the codes. The fit judged the bend against
+the parasitic alone.
+
+Fix: the Q node's fit is judged against the node's whole capacitance (worst residual 0.11 %). The
+other fits keep their own span.
+
+Model fit probed a renumbered DAC device
+----------------------------------------
+
+With the extracted DACs, the model's DAC fit failed with "no such device" on the group 0 leg and its
+switch, whose operating point gives the model its unit resistance and Ron.
+
+Cause: the extracted netlist renumbers the devices of a drawn cell, so they cannot be reached by
+their schematic names.
+
+Fix: the DAC deck holds a copy of the unit leg and its switch, taken from the DAC's schematic and
+biased as the leg is, and the probe reads the copy. The model then agreed with the transistors within
+0.0062 deg at tt (model 0.6429 deg, transistors 0.6368 deg, both at trim code 5, model bench with the
+four extracted blocks, design run).
+
 Planted layout fault that shorted the capacitors
 -------------------------------------------------
 
