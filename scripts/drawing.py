@@ -1,5 +1,6 @@
 # Bilrot drawing primitives
 
+import argparse
 import re
 from pathlib import Path
 
@@ -132,6 +133,21 @@ class Drawing:
         lib.write_gds(str(out))
         (x0, y0), (x1, y1) = self.cell.bounding_box()
         print(f"layout: wrote {out}, {len(self.cell.polygons)} shapes, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+def finish(d, out, ports, wired):
+    """Write the cell, once every port has a wire that carries its label."""
+    missing = [net for net in ports if net not in wired]
+    if missing:
+        raise SystemExit(f"layout: ports without wires: {missing}")
+    d.write(out)
+
+
+def command(cell, build):
+    """Command line of a drawing script: build(path) writes the cell's GDS."""
+    parser = argparse.ArgumentParser(description=f"Draw {cell}")
+    parser.add_argument("--out", default=f"build/gds/{cell}.gds")
+    build(Path(parser.parse_args().out))
 
 
 def via1(d, x, y):

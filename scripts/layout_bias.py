@@ -1,9 +1,8 @@
 # Bilrot bias mirror layout
 
-import argparse
 import pathlib
 
-from drawing import RING, SD, STUB, Drawing, mos_row, read_schematic, snap, tap_ring, via1
+from drawing import RING, SD, STUB, Drawing, command, finish, mos_row, read_schematic, snap, tap_ring, via1
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_bias.spice"
 CELL = "bilrot_bias"
@@ -127,17 +126,8 @@ def build(out):
         d.box("met2", x0, ry - RAIL / 2, x1, ry + RAIL / 2)
         if net in PORTS:
             d.label(net, snap((x0 + x1) / 2), ry, layer="met2")
-    unlabelled = [net for net in PORTS if net not in rail_y]
-    if unlabelled:
-        raise SystemExit(f"layout: ports without metal: {unlabelled}")
-    d.write(out)
-
-
-def main():
-    parser = argparse.ArgumentParser(description=f"Draw {CELL}")
-    parser.add_argument("--out", default=f"build/gds/{CELL}.gds")
-    build(pathlib.Path(parser.parse_args().out))
+    finish(d, out, PORTS, rail_y)
 
 
 if __name__ == "__main__":
-    main()
+    command("bilrot_bias", build)

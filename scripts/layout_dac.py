@@ -1,9 +1,9 @@
 # Bilrot weight DAC layout
 
-import argparse
 import pathlib
 
-from drawing import HEAD, RING, SD, STUB, Drawing, gate_pads, mos_row, read_schematic, res_marker, res_segment, tap_ring, via1, via2
+from drawing import (HEAD, RING, SD, STUB, Drawing, command, finish, gate_pads, mos_row, read_schematic,
+                     res_marker, res_segment, tap_ring, via1, via2)
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_dac.spice"
 CELL = "bilrot_dac"
@@ -335,17 +335,8 @@ def build(out, path=SCHEMATIC):
     bands.draw(track_x, schematic.ports)
 
     labelled = {net for (_, net) in bands.rail_y} | set(track_x)
-    missing = [net for net in schematic.ports if net not in labelled]
-    if missing:
-        raise SystemExit(f"layout: ports without wires: {missing}")
-    d.write(out)
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Draw bilrot_dac")
-    parser.add_argument("--out", default="build/gds/bilrot_dac.gds")
-    build(pathlib.Path(parser.parse_args().out))
+    finish(d, out, schematic.ports, labelled)
 
 
 if __name__ == "__main__":
-    main()
+    command("bilrot_dac", build)

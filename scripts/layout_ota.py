@@ -1,10 +1,9 @@
 # Bilrot amplifier layout
 
-import argparse
 import pathlib
 
-from drawing import (HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, mim_unit, mos_row, read_schematic, res_marker,
-                     res_segment, snap, tap_ring, via1, via2)
+from drawing import (HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, command, finish, mim_unit, mos_row,
+                     read_schematic, res_marker, res_segment, snap, tap_ring, via1, via2)
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_ota.spice"
 
@@ -320,10 +319,7 @@ def build(out):
             if net in PORTS:
                 d.label(net, x, (min(ys) + max(ys)) / 2)
 
-    unconnected = [net for net in PORTS if net not in rails_at]
-    if unconnected:
-        raise SystemExit(f"layout: ports without wires: {unconnected}")
-    d.write(out)
+    finish(d, out, PORTS, rails_at)
 
 
 def place(d, groups, y, track_x, tracked, rails_at, flip):
@@ -449,11 +445,5 @@ def place(d, groups, y, track_x, tracked, rails_at, flip):
     return y_end
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw bilrot_ota")
-    parser.add_argument("--out", default="build/gds/bilrot_ota.gds")
-    build(pathlib.Path(parser.parse_args().out))
-
-
 if __name__ == "__main__":
-    main()
+    command("bilrot_ota", build)

@@ -1,12 +1,11 @@
 # Bilrot quadrature network layout
 
-import argparse
 import math
 import pathlib
 import re
 
-from drawing import (GRID, HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, gate_pads, mim_unit, mos_row,
-                     read_schematic, res_marker, res_segment, snap, tap_ring, via1, via2)
+from drawing import (GRID, HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, command, finish, gate_pads, mim_unit,
+                     mos_row, read_schematic, res_marker, res_segment, snap, tap_ring, via1, via2)
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_quad.spice"
 
@@ -489,17 +488,8 @@ def build(out):
         if net in PORTS:
             d.label(net, (min(xs) + max(xs)) / 2, by, "met2")
 
-    missing = [net for net in PORTS if net not in nets]
-    if missing:
-        raise SystemExit(f"layout: ports without wires: {missing}")
-    d.write(out)
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Draw bilrot_quad")
-    parser.add_argument("--out", default="build/gds/bilrot_quad.gds")
-    build(pathlib.Path(parser.parse_args().out))
+    finish(d, out, PORTS, nets)
 
 
 if __name__ == "__main__":
-    main()
+    command("bilrot_quad", build)
