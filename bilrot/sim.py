@@ -126,7 +126,44 @@ def alter_trim(code, vdd):
     return [f"alter v{pin} dc={level:.4g}" for pin, level in trim_levels(code, vdd).items()]
 
 
-def deck(conditions, title, circuit, control, options="reltol=1e-4 klu"):
+def code_parameters(code):
+    """The bits of one phase code as parameters of the decode nodesets."""
+    i_sign, i_mag, q_sign, q_mag = weights.encode(code)
+    values = {"code_i_sign": i_sign, "code_q_sign": q_sign}
+    for bit in range(4):
+        values[f"code_i_mag_{bit}"] = (i_mag >> bit) & 1
+        values[f"code_q_mag_{bit}"] = (q_mag >> bit) & 1
+    return values
+
+
+DAC = "xdut.xopen.xframe.xdac"
+
+
+def decode_nodesets(code, vdd):
+    """Nodesets on the decode outputs of both weight DACs, as expressions of the code's bits.
+
+    In each DAC, off_k = not mag_k, pos_k = mag_k and not sign, neg_k = mag_k and sign, sign_b = not sign.
+    ngspice evaluates the expressions when it reads the deck, so alterparam and reset move them to another code.
+    """
+    lines = [".param " + " ".join(f"{name}={value}" for name, value in code_parameters(code).items())]
+    for side in "iq":
+        sign = f"code_{side}_sign"
+        levels = {"sign_b": f"1-{sign}"}
+        for bit in range(4):
+            mag = f"code_{side}_mag_{bit}"
+            levels |= {f"off_{bit}": f"1-{mag}", f"pos_{bit}": f"{mag}*(1-{sign})", f"neg_{bit}": f"{mag}*{sign}"}
+        lines += [f".nodeset v({DAC}{side}.{net})={{{vdd:.4g}*({level})}}" for net, level in levels.items()]
+    return lines
+
+
+def alter_parameters(code):
+    return [f"alterparam {name}={value}" for name, value in code_parameters(code).items()]
+
+
+DEFAULT_OPTIONS = "reltol=1e-4 klu"
+
+
+def deck(conditions, title, circuit, control, options=DEFAULT_OPTIONS):
     """A deck on the sign-off header and netlist, with its own control block.
 
     KLU solves the extracted core two to three times faster than Sparse, but breaks .noise, so a noise
@@ -158,49 +195,102 @@ def run(conditions, name, text, minutes=20):
         raise SimulationError(f"{name}: ngspice reported '{found[0].strip()}', see {log}")
     if "Transient op finished" in output:
         raise SimulationError(f"{name}: the operating point needed the transient fallback, see {log}")
+    if stepped := stepped_points(output):
+        print(f"{name}: {stepped} operating points needed gmin or source stepping, see {log}", flush=True)
     return output
 
 
 ANALYSIS = re.compile(r"^(op|ac|dc|tran|noise)\b")
-WARM_NODE = re.compile(r"^\.ic v\((xdut\.[^)\s]+)\) = (\S+)\s*$", re.M)
-STEPPING = re.compile(r"gmin stepping|source stepping", re.I)
-RAIL_MARGIN = 0.05
+WARM_NODE = re.compile(r"^\.ic v\(([^)\s]+)\) = (\S+)\s*$", re.M)
+SOURCE = re.compile(r"^[ve]\S*\s+(\S+)\s+(\S+)\s", re.I)
+
+# Nodes whose level is set by the phase or trim code: the decode outputs of each weight DAC with the
+# inner nodes of its NOR gates, and the network's inverted trim bits with the highpass switch nodes
+FOLLOWS_CODE = re.compile(r"\.xdac[iq]\.(sign_b|off_\d+|pos_\d+|neg_\d+|(pos|neg)\d+_mid)$|\.xquad\.(off_\d+|hp_[pn]\d+)$")
+
+STEP_START = re.compile(r"Starting (dynamic gmin|gmin|source) stepping", re.I)
+STEP_START_SOURCE = re.compile(r"Starting source stepping", re.I)
+GMIN_FAILED = re.compile(r"gmin stepping failed", re.I)
 
 
-def warm_start(conditions, name, circuit, control, vdd):
-    """The circuit with nodesets at the solved operating point of the control block's first state.
+def stepped_points(output):
+    """How many operating points of one ngspice run needed gmin or source stepping.
 
-    One operating point is solved, by gmin stepping where it must, with the pins as the control lines
-    set them before their first analysis, and every inner node of the core is written out. Nodes within
-    RAIL_MARGIN of a rail are left out: they are the logic and switch nodes, whose level flips from code
-    to code, so a nodeset there would start Newton on the wrong rail. The analog nodes move by
-    millivolts from code to code, so each later operating point of the run converges directly instead
-    of by gmin stepping, to the same solution.
-
-    A second run solves the same state from these nodesets. Where that still needs stepping (ff_cold in
-    the clean-clone runs), the nodesets only slow the stepping down, and the circuit is returned
-    without them.
+    Source stepping starts only after gmin stepping failed on the same operating point, so it is
+    counted once with it.
     """
-    prefix = []
-    for line in control:
+    starts = len(STEP_START.findall(output))
+    return starts - min(len(STEP_START_SOURCE.findall(output)), len(GMIN_FAILED.findall(output)))
+
+
+def warm_nodesets(node_text, circuit):
+    """Nodesets at a solved operating point, for every node that neither a source of the bench holds nor the code sets.
+
+    A node between voltage sources alone has no diagonal element, and with KLU a nodeset there aborts the run.
+    """
+    held = {node.lower() for line in circuit if (found := SOURCE.match(line)) for node in found.groups()}
+    found = [(node, float(value)) for node, value in WARM_NODE.findall(node_text)]
+    return [f".nodeset v({node})={value:.6g}" for node, value in found
+            if node.lower() not in held and not FOLLOWS_CODE.search(node)]
+
+
+def warm_start(conditions, name, circuit, setup, blocks, vdd, options=DEFAULT_OPTIONS):
+    """Nodesets at the solved operating point of the first state, and the control lines that use them.
+
+    blocks is a list of (phase code, control lines), and each block sets its own code's pins before its
+    analyses. setup holds the lines that every block needs first, such as the supply and the trim.
+
+    One operating point is solved, by gmin stepping where it must, in the state that setup and the
+    first block set before their first analysis, and every node is written out. Every node then gets
+    a nodeset at that solution, except the nodes that a source of the bench holds and the decode nodes
+    that follow the code. The analog nodes move by millivolts from code to code.
+
+    A second run solves the same state from these nodesets. Where that needs stepping (ff_cold), a
+    third run adds nodesets on the DAC decode outputs at the first code. A decode nodeset at another
+    code's level sends Newton into gmin stepping, and ngspice re-reads a nodeset only on reset, so
+    the control lines then set each block's bits with alterparam and reset the deck before the
+    block. A reset takes about 3.4 CPU seconds on the extracted core, and the phase run at ff_cold
+    took 98 CPU seconds this way against 331 with gmin stepping at each of its 97 operating points.
+    Where the third run steps too, the run goes without nodesets.
+    """
+    first = []
+    for line in blocks[0][1]:
         if ANALYSIS.match(line):
             break
-        prefix.append(line)
+        first.append(line)
+    prefix = [*setup, *first]
+    plain = [*setup, *(line for _, lines in blocks for line in lines)]
+
     nodes = conditions.folder / f"{name}_warm.nodes"
-    run(conditions, f"{name}_warm", deck(conditions, f"{name} warm start", circuit, prefix + ["op", f"wrnodev {nodes}"]))
+    run(conditions, f"{name}_warm",
+        deck(conditions, f"{name} warm start", circuit, prefix + ["op", f"wrnodev {nodes}"], options))
     if not nodes.exists():
         raise SimulationError(f"{name}_warm: ngspice wrote no node voltages")
-    found = [(node, float(value)) for node, value in WARM_NODE.findall(nodes.read_text())]
-    kept = [f".nodeset v({node})={value:.6g}" for node, value in found if RAIL_MARGIN < value < vdd - RAIL_MARGIN]
-    if not kept:
-        raise SimulationError(f"{name}_warm: no inner node of the core between the rails in {nodes}")
+    kept = warm_nodesets(nodes.read_text(), circuit)
+    if not any(".nodeset v(xdut." in line for line in kept):
+        raise SimulationError(f"{name}_warm: no inner node of the core in {nodes}")
+
+    # Try the nodesets that hold at every code
     warmed = [*circuit, *kept]
-    check = run(conditions, f"{name}_warm_check", deck(conditions, f"{name} warm start check", warmed, prefix + ["op"]))
-    if STEPPING.search(check):
-        print(f"warm start of {name}: the nodesets still needed stepping, so the run goes without them", flush=True)
-        return circuit
-    print(f"warm start of {name}: {len(kept)} nodesets", flush=True)
-    return warmed
+    check = run(conditions, f"{name}_warm_check", deck(conditions, f"{name} warm start check", warmed, prefix + ["op"], options))
+    if not stepped_points(check):
+        print(f"warm start of {name}: {len(kept)} nodesets", flush=True)
+        return warmed, plain
+
+    # Add the decode nodesets, reset to each block's code
+    following = [*warmed, *decode_nodesets(blocks[0][0], vdd)]
+    check = run(conditions, f"{name}_code_check", deck(conditions, f"{name} code nodeset check", following, prefix + ["op"],
+                                                       options))
+    if not stepped_points(check):
+        control = [*setup, *blocks[0][1]]
+        for code, lines in blocks[1:]:
+            control += [*alter_parameters(code), "reset", *setup, *lines]
+        print(f"warm start of {name}: {len(kept)} nodesets and the decode nodesets of each code, "
+              f"{len(blocks) - 1} resets", flush=True)
+        return following, control
+
+    print(f"warm start of {name}: the nodesets still needed stepping, so the run goes without them", flush=True)
+    return circuit, plain
 
 
 def points(output, tag, count):
@@ -266,23 +356,46 @@ def figures(responses):
     return measure.rms_phase_error(phases), measure.gain_spread_db(gains), phases, gains
 
 
+def sweep_blocks(codes, trim_codes, vdd):
+    """One block per phase code, with one .ac at 2 MHz for each trim code in turn."""
+    blocks = []
+    for code in codes:
+        lines = []
+        for trim_code in trim_codes:
+            lines += alter_trim(trim_code, vdd) + alter_code(code, vdd)
+            lines.append(f"ac lin 1 {FREQ:g} {FREQ:g}")
+            lines += echo_point("sweep", str(trim_code), str(code), "real(v(out_p)-v(out_n))", "imag(v(out_p)-v(out_n))")
+            lines.append("destroy all")
+        blocks.append((code, lines))
+    return blocks
+
+
+def block_responses(output, codes, trim_codes):
+    """The complex gains that sweep_blocks echoed, as {trim code: responses in the order of codes}."""
+    found = {}
+    for trim_code, code, real, imag in points(output, "sweep", len(codes) * len(trim_codes)):
+        found[int(trim_code), int(code)] = complex(real, imag)
+    missing = [(trim_code, code) for trim_code in trim_codes for code in codes if (trim_code, code) not in found]
+    if missing:
+        raise SimulationError(f"no .ac result for trim and phase codes {missing[:4]}")
+    return {trim_code: [found[trim_code, code] for code in codes] for trim_code in trim_codes}
+
+
 def ac_sweeps(conditions, name, codes, trim_codes, vdd, temp=None, cm_offset=0.0, probe_leg=False, minutes=20):
-    """Complex gains as ac_response, for each trim code in turn within one ngspice run, as {trim code: responses}.
+    """Complex gains as ac_response, for each trim code within one ngspice run, as {trim code: responses}.
 
     The last trim code is left applied, so a leg probe sees it.
     """
     if not trim_codes or len(set(trim_codes)) != len(trim_codes):
         raise SimulationError(f"trim codes {trim_codes!r} must be distinct and at least one")
-    control = []
-    if temp is not None:
-        control.append(f"option temp={temp}")
-    control.append(f"alter vsup dc={vdd}")
-    control += sweep_lines(codes, trim_codes, vdd)
+    setup = ([f"option temp={temp}"] if temp is not None else []) + [f"alter vsup dc={vdd}"]
+    blocks = sweep_blocks(codes, trim_codes, vdd)
     if probe_leg:
-        control += leg_probe()
-    circuit = warm_start(conditions, name, static_circuit(conditions.vdd, cm_offset=cm_offset), control, vdd)
+        code, lines = blocks[-1]
+        blocks[-1] = (code, lines + leg_probe())
+    circuit, control = warm_start(conditions, name, static_circuit(conditions.vdd, cm_offset=cm_offset), setup, blocks, vdd)
     output = run(conditions, name, deck(conditions, name, circuit, control), minutes)
-    found = sweep_responses(output, codes, trim_codes)
+    found = block_responses(output, codes, trim_codes)
     if not probe_leg:
         return found
     (ru, gds), = points(output, "leg", 1)

@@ -20,14 +20,15 @@ def main():
     stop = SETTLE + PERIODS * PERIOD
 
     # Loop the codes inside one run
-    control = sim.alter_trim(trim, conditions.vdd) + ["save v(out_p) v(out_n)"]
+    setup = sim.alter_trim(trim, conditions.vdd) + ["save v(out_p) v(out_n)"]
+    blocks = []
     for code, gain in zip(codes, gains):
-        control += sim.alter_code(code, conditions.vdd)
-        control += [f"alter @vsig[sin] = [ 0 {OUTPUT_PEAK / gain:.6g} {sim.FREQ:g} ]",
-                    f"tran 1n {stop:.6g} 0 2n",
-                    f"wrdata {conditions.folder / f'hd3_{code:02d}.data'} v(out_p)-v(out_n)",
-                    "destroy all"]
-    circuit = sim.warm_start(conditions, "hd3", sim.static_circuit(conditions.vdd), control, conditions.vdd)
+        blocks.append((code, [*sim.alter_code(code, conditions.vdd),
+                              f"alter @vsig[sin] = [ 0 {OUTPUT_PEAK / gain:.6g} {sim.FREQ:g} ]",
+                              f"tran 1n {stop:.6g} 0 2n",
+                              f"wrdata {conditions.folder / f'hd3_{code:02d}.data'} v(out_p)-v(out_n)",
+                              "destroy all"]))
+    circuit, control = sim.warm_start(conditions, "hd3", sim.static_circuit(conditions.vdd), setup, blocks, conditions.vdd)
     sim.run(conditions, "hd3", sim.deck(conditions, "bilrot hd3", circuit, control), minutes=40)
 
     levels = []

@@ -9,14 +9,16 @@ def main():
     codes = list(range(32))
 
     # Run .noise at each code, referred to the differential source
-    control = sim.alter_trim(trim, conditions.vdd)
-    for code in codes:
-        control += sim.alter_code(code, conditions.vdd)
-        control += [f"noise v(out_p,out_n) vsig lin 1 {sim.FREQ:g} {sim.FREQ:g}",
-                    *sim.echo_point("noise", "inoise_spectrum"),
-                    "destroy all"]
-    output = sim.run(conditions, "noise", sim.deck(conditions, "bilrot noise", sim.static_circuit(conditions.vdd), control,
-                                                   options=""))
+    setup = sim.alter_trim(trim, conditions.vdd)
+    blocks = [(code, [*sim.alter_code(code, conditions.vdd),
+                      f"noise v(out_p,out_n) vsig lin 1 {sim.FREQ:g} {sim.FREQ:g}",
+                      *sim.echo_point("noise", "inoise_spectrum"),
+                      "destroy all"]) for code in codes]
+
+    # Keep the Sparse solver, because KLU breaks .noise
+    circuit, control = sim.warm_start(conditions, "noise", sim.static_circuit(conditions.vdd), setup, blocks, conditions.vdd,
+                                      options="")
+    output = sim.run(conditions, "noise", sim.deck(conditions, "bilrot noise", circuit, control, options=""))
     densities = [row[0] * 1e9 for row in sim.points(output, "noise", len(codes))]
     for code, density in enumerate(densities):
         print(f"code {code:2d}: {density:6.2f} nV/rtHz", flush=True)
