@@ -122,9 +122,54 @@ deck of the phase bench (clean-clone run of 0492975, rerun by hand) still steppe
 nodesets written at full precision instead of six digits, and with itl1 raised to 300 and to 1000.
 With nodesets on the DAC decode nodes as well it converged directly; with nodesets on the rail
 nodes of the network or of the amplifier instead, it still stepped. The decode nodes change with the
-phase code, so nodesets on them would start every other code on the wrong rail. Not fixed: at
-ff_cold the phase bench runs without the warm start (8 minutes a run, against 3 at the other
-corners).
+phase code, so nodesets on them would start every other code on the wrong rail. Hand-cut decks of
+the ff_cold check showed that they do: with code 0's decode levels, codes 8, 16 and 24 stepped, and
+so did codes 1 and 2, where only two Q bits differ. Nodesets at vdd/2, or on sign_b or off_k alone,
+did not help either. ngspice re-reads a nodeset only on reset, and the kit's BSIM4 instances take no
+initial conditions that alter could move.
+
+Fix (attempt 8, kept): the warm start now sets a nodeset on every node except those that a bench
+source holds and those that the code sets (the DACs' decode outputs and NOR inner nodes, the
+network's inverted trim bits and highpass switch nodes). Where its check still steps (ff_cold), a
+second check adds the DAC decode nodesets as expressions of the code's bits, and the run steps
+through the codes with alterparam and reset, at about 3.4 CPU s a reset. Every operating point of
+the phase, hd3 and noise runs then converged directly at the five corners (design runs on the
+schematic network and DACs with the extracted amplifier, CPU user plus system):
+
+======== ============================== ==============================
+Corner   Phase bench before             after
+======== ============================== ==============================
+tt       0 points stepped, 172 s        0 points stepped, 142 s
+ss_cold  0 points stepped, 200 s        0 points stepped, 150 s
+ss_hot   9 points stepped, 184 s        0 points stepped, 111 s
+ff_cold  97 points stepped, 331 s       0 points stepped, 99 s
+ff_hot   6 points stepped, 181 s        0 points stepped, 86 s
+======== ============================== ==============================
+
+Only the solve from nothing of each warm start, and at ff_cold the first check, still step. The first
+10 ss_cold mismatch samples stepped in none of their phase runs before or after, and took 504 and
+444 CPU s. At ff_cold hd3 went from 64 stepped points and 573 s to none and 373 s, and noise from 32
+and 177 s to none and 113 s. Every printed figure stayed the same but for a last digit in two places
+(trim_loss_deg at ff_hot 0.1391 to 0.1392, one sample's gain spread 0.6506 to 0.6505), within the
+solver's tolerance.
+
+Nodesets on source-held nodes aborted a KLU run
+-----------------------------------------------
+
+A nodeset on a node that only voltage sources touch (the bench's cmbuf and cmref) made KLU stop with
+"KLU mode cannot create a new element", while the control block went on echoing, so that a deck
+could look converged.
+
+Cause: such a node has no diagonal element for the nodeset's conductance.
+
+Fix: the warm start sets no nodeset on a terminal of any voltage source or VCVS of the bench, and a
+bench treats any ngspice error as a failed run.
+
+Warm start on the headroom bench
+--------------------------------
+
+A warm start on the headroom bench made its ff_cold run slower (27.5 to 47.1 CPU s) with the same
+count of stepped operating points, so the headroom bench goes without it.
 
 vcm bench fell back to a transient at ff_cold
 ---------------------------------------------
