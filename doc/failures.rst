@@ -133,7 +133,7 @@ source holds and those that the code sets (the DACs' decode outputs and NOR inne
 network's inverted trim bits and highpass switch nodes). Where its check still steps (ff_cold), a
 second check adds the DAC decode nodesets as expressions of the code's bits, and the run steps
 through the codes with alterparam and reset, at about 3.4 CPU s a reset. Every operating point of
-the phase, hd3 and noise runs then converged directly at the five corners (design runs on the
+the phase runs then converged directly at the five corners (design runs on the
 schematic network and DACs with the extracted amplifier, CPU user plus system):
 
 ======== ============================== ==============================
@@ -148,8 +148,9 @@ ff_hot   6 points stepped, 181 s        0 points stepped, 86 s
 
 Only the solve from nothing of each warm start, and at ff_cold the first check, still step. The first
 10 ss_cold mismatch samples stepped in none of their phase runs before or after, and took 504 and
-444 CPU s. At ff_cold hd3 went from 64 stepped points and 573 s to none and 373 s, and noise from 32
-and 177 s to none and 113 s. Every printed figure stayed the same but for a last digit in two places
+444 CPU s. hd3 and noise were run at ff_cold and tt only. At ff_cold hd3 went from 64 stepped
+points and 573 s to none and 373 s, and noise from 32 and 177 s to none and 113 s. At tt noise went
+from 32 stepped points and 87 s to none and 127 s, and hd3 stepped at none before or after. Every printed figure stayed the same but for a last digit in two places
 (trim_loss_deg at ff_hot 0.1391 to 0.1392, one sample's gain spread 0.6506 to 0.6505), within the
 solver's tolerance.
 
