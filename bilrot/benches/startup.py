@@ -12,6 +12,9 @@ FAILED_US = 1000.0
 
 STARTS = {"fast": 1e-6, "slow": 10e-6, "held": 3e-6}
 
+# Each start must be followed past the start-up row's 10 us
+WINDOW = 12e-6
+
 
 def settle_time(time, out_p, out_n, start):
     """Seconds from start until both outputs stay within 20 mV of their final common mode."""
@@ -30,7 +33,7 @@ def main():
         if table.ndim != 2 or table.shape[1] != 6 or not np.all(np.isfinite(table)):
             raise SystemExit(f"startup_{name}.data is garbled")
         time = table[:, 0]
-        if time[-1] < start + 5e-6:
+        if time[-1] < start + WINDOW * (1 - 1e-6):
             raise SystemExit(f"startup_{name}.data ends at {time[-1]:.3g} s, before the settling window")
         final, settle = settle_time(time, table[:, 1], table[:, 3], start)
         print(f"{name} start: final common mode {final:.4f} V, settles in {settle * 1e6:.3f} us")
