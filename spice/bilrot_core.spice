@@ -42,17 +42,19 @@ xrfn2 out_n rfn2 vss sky130_fd_pr__res_high_po w=1.41 l=96.49
 xmfn1 rfn1 vdd sum_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmfn2 rfn2 vdd sum_p vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* estimated wire loads
-* The I and Q nets run across both DAC arrays, the summing nets from the arrays to the amplifier.
-cwip i_p vss 150f
-cwin i_n vss 150f
-cwqp q_p vss 150f
-cwqn q_n vss 150f
-cwsp sum_p vss 80f
-cwsn sum_n vss 80f
+* estimated wire loads between the blocks
+* Every block is drawn, and its own wiring comes from its extraction. These are the routes between
+* the cells: about 150 um of met2 from the network to each DAC and from the DACs to the amplifier,
+* and vcm from the amplifier to both DACs.
+cwip i_p vss 50f
+cwin i_n vss 50f
+cwqp q_p vss 50f
+cwqn q_n vss 50f
+cwsp sum_p vss 40f
+cwsn sum_n vss 40f
 cwop out_p vss 60f
 cwon out_n vss 60f
-cwvcm vcm vss 400f
+cwvcm vcm vss 100f
 cwb1 ib1 vss 30f
 cwb2 ib2 vss 30f
 cwbc ibc vss 30f
