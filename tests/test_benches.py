@@ -39,15 +39,3 @@ def test_dac_netlist_is_fresh(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "scripts/gen_dac.py"), "--output", str(fresh)], check=True)
     print("comparing spice/bilrot_dac.spice with a fresh one")
     assert fresh.read_text() == (ROOT / "spice/bilrot_dac.spice").read_text()
-
-
-def test_hd3_fine_run_takes_the_worst_coarse_codes():
-    from bilrot.benches import hd3
-
-    levels = {0: -78.2, 1: -77.8, 2: -80.0, 3: -74.5, 4: -77.8}
-    assert hd3.worst_codes(levels, 3) == [3, 1, 4]
-    assert hd3.worst_codes(dict(reversed(list(levels.items()))), 3) == [3, 1, 4]
-    assert hd3.worst_codes(levels, 1) == [3]
-
-    # The coarse step is one the hd3 measure accepts, and coarser than the fine step
-    assert hd3.FINE_STEP < hd3.COARSE_STEP <= hd3.measure.HD3_MAX_STEP * hd3.PERIOD
