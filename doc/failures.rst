@@ -154,6 +154,21 @@ from 32 stepped points and 87 s to none and 127 s, and hd3 stepped at none befor
 (trim_loss_deg at ff_hot 0.1391 to 0.1392, one sample's gain spread 0.6506 to 0.6505), within the
 solver's tolerance.
 
+Coarse time step did not rank the hd3 codes
+-------------------------------------------
+
+To save CPU, the hd3 bench was tried with every code at a coarse step (4.5 ns, just under the
+largest that the hd3 measure accepts) and only the four worst of that ranking at the 2 ns step. The
+coarse step put codes 0, 1, 16 and 17 first at tt and ff_cold, where the fine step has codes 14, 15,
+30 and 31 worst, so the figure came out 0.05 dB (tt) and 0.09 dB (ff_cold) better than the worst of
+all 32 codes at the fine step (design runs with the four extracted blocks, against the fine values of
+the same sources). At ss_cold, ss_hot and ff_hot the fine step's worst code was among the coarse four.
+
+Cause: the hd3 of the 32 codes lies within 0.5 to 0.7 dB at each corner, and the coarse step moves
+each code by a few hundredths of a dB, which is enough to reorder the worst ones.
+
+Fix: none. The bench keeps every code at the fine step.
+
 Nodesets on source-held nodes aborted a KLU run
 -----------------------------------------------
 
