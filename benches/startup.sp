@@ -2,7 +2,8 @@ bilrot start-up
 * Three starts: a 1 us supply ramp, a 10 us ramp, and a 1 us ramp with both outputs
 * held at vdd until 2 us after it, the state in which a weak common-mode loop can latch.
 * Each transient ends 12 us after its start, so that a settling time up to the row's 10 us
-* can be seen with the final common mode behind it.
+* can be seen with the final common mode behind it. A 10 ns step resolves the settling time to
+* within 10 ns (1.5225 against 1.525 us at ff_hot, 1.2025 against 1.195 us at ss_cold with 5 ns).
 .include ../spice/bilrot_core.spice
 .include source.spice
 .include pins.spice
@@ -18,18 +19,18 @@ sholdn out_n vdd hctl 0 holdsw
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(vdd) v(vcm)
-tran 5n 13u
+tran 10n 13u
 wrdata startup_fast.data v(out_p) v(out_n) v(vdd)
 destroy all
 alterparam tramp=10u
 reset
-tran 5n 22u
+tran 10n 22u
 wrdata startup_slow.data v(out_p) v(out_n) v(vdd)
 destroy all
 alterparam tramp=1u
 alterparam hold=1
 reset
-tran 5n 15u
+tran 10n 15u
 wrdata startup_held.data v(out_p) v(out_n) v(vdd)
 .endc
 .end
