@@ -20,7 +20,7 @@ COLUMNS = "ABCDDCBAABCDDCBA"
 PATTERN = ["FFFF", "3333", "FFFF", "2012", "21-2", "FFFF", "3333", "FFFF"]
 
 # Drawing sizes in um
-MAX_FINGER = 5.0
+MAX_FINGER = 20.0    # wide fingers keep the extracted device count, and so every bench, down
 ISLAND_GAP = 1.0
 RING_GAP = 1.0
 GROUP_GAP = 3.0
