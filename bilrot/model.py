@@ -188,8 +188,10 @@ def fit_dac(conditions, vdd, temp=None, label="model"):
     if r_unit <= 0 or gds <= 0:
         raise sim.SimulationError(f"unit leg probe gave R {r_unit} and gds {gds}")
     g_unit = 1 / (r_unit + 1 / gds)
-    legs = [-y.real / g_unit for y in admittances(output, "legs", GROUPS)]
-    fill = [-y.real / g_unit for y in admittances(output, "fill", GROUPS)]
+    # A group wired away from sum_p leaves only the leakage of its off switches, which can read a hair
+    # below zero, and the model takes no negative conductance.
+    legs = [max(-y.real / g_unit, 0.0) for y in admittances(output, "legs", GROUPS)]
+    fill = [max(-y.real / g_unit, 0.0) for y in admittances(output, "fill", GROUPS)]
     inputs = admittances(output, "input", GROUPS)
     (y_sum,) = admittances(output, "sum", 1)
     for group, (leg, dummy) in enumerate(zip(legs, fill)):

@@ -356,6 +356,24 @@ biased as the leg is, and the probe reads the copy. The model then agreed with t
 0.0062 deg at tt (model 0.6429 deg, transistors 0.6368 deg, both at trim code 5, model bench with the
 four extracted blocks, design run).
 
+Planted DAC fault that the model could not see
+----------------------------------------------
+
+The first generator fault steered group 2's in_n legs as its in_p legs. In the clean-clone run of
+bffa254 it moved the transistors' rms phase error at tt to 8.20 deg (model bench) and failed the
+DAC's own row at every corner, but the model stayed at 0.64 deg, so model_rms_error did not catch it.
+
+Cause: the model's DAC fit drives in_p alone and reads the current into sum_p, so it sees only the
+in_p legs of each group. A slip confined to the in_n legs leaves every fitted conductance as it was.
+
+Fix: the planted slip is on the in_p side (group 2's in_p legs steered as its in_n legs), which the
+fit sees. Its first run on a copy stopped the model bench: the fit read group 2 as -1.7e-7 unit legs
+(the leakage of its off switches), which the model's parameter range refuses. The fit now takes a
+group's conductance as zero where it reads below zero. Under the fault the model bench at tt then
+read 8.21 deg for the model and 8.20 deg for the transistors (design run on a patched copy). The
+fit's blindness to the in_n legs stays: the DAC's own row and the transistor rows of the whole
+rotator catch a slip there, and the model does not.
+
 Planted layout fault that shorted the capacitors
 -------------------------------------------------
 
