@@ -525,7 +525,14 @@ corner at a time, extracted amplifier (design runs):
 The ff_cold die sits at 1.50, on the boundary between codes 1 and 2, which is the case the
 analysis above cannot cover. The rms error at the pick fell at every hot and cold corner (ss_cold
 1.03 to 0.64 deg, ss_hot 1.16 to 0.93, ff_cold 1.18 to 1.09, ff_hot 0.85 to 0.78), so the lower drift
-is kept for that. The row stays in signoff/pending with its best figure, 0.44 deg at ff_cold.
+is kept for that. The row stayed in signoff/pending with its best figure, 0.44 deg at ff_cold, and
+each attempt has its record under doc/attempts.
+
+With the four blocks extracted (clean-clone run of da824d3) the row is met at every corner, at 0 deg:
+the extracted network's capacitance moved every corner's 27 C position away from a code boundary
+(5.21 at tt, 11.60 at ss_cold, 0.90 at ss_hot, 0.78 at ff_cold, 11.41 at ff_hot). The analysis above
+still holds for a die near a boundary, such as the ss_cold mismatch samples between 11.37 and 11.87,
+which the row does not cover. The row left signoff/pending.
 
 Phase lag from the highpass pull-downs
 --------------------------------------
