@@ -169,6 +169,17 @@ each code by a few hundredths of a dB, which is enough to reorder the worst ones
 
 Fix: none. The bench keeps every code at the fine step.
 
+One measured period for hd3
+---------------------------
+
+The hd3 bench was also tried with one measured period instead of two after the 1 us settling. At
+ss_cold the worst code read -75.02 dBc against -74.86 with two periods, at ff_hot -74.55 against
+-74.50, and a corner took about as much CPU as before (design runs with the four extracted blocks).
+
+Cause: not found. The run time is not in proportion to the transient's length.
+
+Fix: none. The bench keeps two periods.
+
 Nodesets on source-held nodes aborted a KLU run
 -----------------------------------------------
 
