@@ -135,7 +135,6 @@ def mean_of(values, what):
 
 DAC_PORTS = ["in_p", "in_n", "sum_p", "sum_n", "vcm"]
 DAC_PINS = ["sign", "mag_3", "mag_2", "mag_1", "mag_0"]
-DAC = sim.ROOT / "spice" / "bilrot_dac.spice"
 DAC_LEG = re.compile(r"^(XRleg_p0_0|XMsp_p0_0)\s+(.*)$", re.M | re.I)
 
 
@@ -144,9 +143,10 @@ def dac_unit_leg():
 
     The extracted DAC's devices are renumbered, so its own leg cannot be probed by name.
     """
-    found = {name.lower(): rest.split("$")[0].split() for name, rest in DAC_LEG.findall(DAC.read_text())}
+    text = sim.DAC_SCHEMATIC.read_text()
+    found = {name.lower(): rest.split("$")[0].split() for name, rest in DAC_LEG.findall(text)}
     if set(found) != {"xrleg_p0_0", "xmsp_p0_0"}:
-        raise sim.SimulationError(f"no unit leg XRleg_p0_0, XMsp_p0_0 in {DAC}")
+        raise sim.SimulationError(f"no unit leg XRleg_p0_0, XMsp_p0_0 in {sim.DAC_SCHEMATIC}")
     resistor, switch = found["xrleg_p0_0"], found["xmsp_p0_0"]
     return [f"xrprobe bias probe_leg 0 {' '.join(resistor[3:])}",
             f"xmprobe probe_leg vdd bias 0 {' '.join(switch[4:])}"]
@@ -345,9 +345,9 @@ def model_deck(title, circuit, control, options="reltol=1e-6"):
 
 def model_sweeps(conditions, name, params, codes, trim_codes, vdd):
     """Complex gains of the model at 2 MHz, as {trim code: responses}, like sim.ac_sweeps."""
-    control = sim.sweep_lines(codes, trim_codes, vdd)
+    control = [line for _, lines in sim.sweep_blocks(codes, trim_codes, vdd) for line in lines]
     output = sim.run(conditions, name, model_deck(name, model_circuit(params, vdd), control))
-    return sim.sweep_responses(output, codes, trim_codes)
+    return sim.block_responses(output, codes, trim_codes)
 
 
 def model_trim(conditions, params):

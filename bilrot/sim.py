@@ -12,6 +12,7 @@ from bilrot import measure, trim, weights
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "bilrot_core.spice"
+DAC_SCHEMATIC = ROOT / "spice" / "bilrot_dac.spice"
 CHIP = ROOT / "spice" / "bilrot_chip.spice"
 CTRL = ROOT / "build" / "ctrl" / "bilrot_ctrl.spice"
 
@@ -327,26 +328,6 @@ def ac_response(conditions, name, codes, trim_code, vdd, temp=None, cm_offset=0.
     """
     found = ac_sweeps(conditions, name, codes, [trim_code], vdd, temp, cm_offset, probe_leg)
     return (found[0][trim_code], found[1]) if probe_leg else found[trim_code]
-
-
-def sweep_lines(codes, trim_codes, vdd):
-    """Control lines of one .ac at 2 MHz per phase code, for each trim code in turn."""
-    control = []
-    for trim_code in trim_codes:
-        control += alter_trim(trim_code, vdd)
-        for code in codes:
-            control += alter_code(code, vdd)
-            control.append(f"ac lin 1 {FREQ:g} {FREQ:g}")
-            control += echo_point("ac", "real(v(out_p)-v(out_n))", "imag(v(out_p)-v(out_n))")
-            control.append("destroy all")
-    return control
-
-
-def sweep_responses(output, codes, trim_codes):
-    """The complex gains that sweep_lines echoed, as {trim code: responses}."""
-    pairs = points(output, "ac", len(codes) * len(trim_codes))
-    responses = [complex(real, imag) for real, imag in pairs]
-    return {trim_code: responses[index * len(codes):(index + 1) * len(codes)] for index, trim_code in enumerate(trim_codes)}
 
 
 def figures(responses):

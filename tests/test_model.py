@@ -107,7 +107,7 @@ def test_dac_unit_leg_copies_the_schematic_leg(tmp_path, monkeypatch):
 
     # A DAC without its group 0 leg cannot be probed
     broken = tmp_path / "bilrot_dac.spice"
-    broken.write_text(model.DAC.read_text().replace("XRleg_p0_0", "XRleg_p0_9"))
-    monkeypatch.setattr(model, "DAC", broken)
+    broken.write_text(sim.DAC_SCHEMATIC.read_text().replace("XRleg_p0_0", "XRleg_p0_9"))
+    monkeypatch.setattr(sim, "DAC_SCHEMATIC", broken)
     with pytest.raises(sim.SimulationError):
         model.dac_unit_leg()

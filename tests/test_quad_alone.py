@@ -77,7 +77,7 @@ def test_missing_or_garbled_phasors_fail(i_phasors, q_phasors):
 
 
 def test_dac_leg_is_read_from_the_dac():
-    model, width, length, count = quad_alone.dac_leg(quad_alone.DAC.read_text())
+    model, width, length, count = quad_alone.dac_leg(sim.DAC_SCHEMATIC.read_text())
     print(f"DAC leg {model} {width} x {length} um, {count} on in_p")
     assert model == "sky130_fd_pr__res_high_po"
     assert count == 15

@@ -8,7 +8,6 @@ import sys
 
 from bilrot import measure, sim
 
-DAC = sim.ROOT / "spice" / "bilrot_dac.spice"
 DACS_PER_NODE = 2
 TRIM_CODES = range(16)
 
@@ -23,7 +22,7 @@ def dac_leg(text):
     """Model, width and length of the DAC's unit leg, and the legs on one input side."""
     legs = LEG.findall(text)
     if not legs:
-        raise sim.SimulationError(f"no unit leg on in_p found in {DAC}")
+        raise sim.SimulationError(f"no unit leg on in_p found in {sim.DAC_SCHEMATIC}")
     if len(set(legs)) != 1:
         raise sim.SimulationError(f"the legs on in_p differ in size: {sorted(set(legs))}")
     model, width, length = legs[0]
@@ -78,7 +77,7 @@ def circuit(vdd, leg):
 
 def main():
     conditions = sim.Conditions.from_environment()
-    leg = dac_leg(DAC.read_text())
+    leg = dac_leg(sim.DAC_SCHEMATIC.read_text())
     print(f"quad_alone: {DACS_PER_NODE * leg[3]} legs of {leg[1]:g} x {leg[2]:g} um on each of i_p i_n q_p q_n",
           flush=True)
 
