@@ -1,10 +1,12 @@
 bilrot differential loop gain
 * The loop opens at the amplifier inputs, with the whole feedback network, both DACs and the
-* quadrature network in place. Both sides are driven differentially.
+* quadrature network in place. Both sides are driven differentially. The network, the DACs, the bias
+* and the vcm block are included as schematics, for the amplifier's own configuration, which lists it alone.
 .include ../spice/bilrot_core.spice
 .include ../spice/bilrot_quad.spice
 .include ../spice/bilrot_dac.spice
 .include ../spice/bilrot_bias.spice
+.include ../spice/bilrot_vcm.spice
 .include source.spice
 .include pins.spice
 .include nodeset.spice

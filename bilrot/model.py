@@ -214,8 +214,9 @@ def amplifier_deck(vdd, freqs, temp=None):
     """
     resistor, switch = feedback_leg()
     loads = core_wire_loads()
-    lines = [f"vsup vdd 0 dc {vdd}", "iref 0 iref dc 10u", "xbias iref ib1 ib2 ibc vdd 0 bilrot_bias",
-             "xota inp inn out_p out_n vcm vcm cm_sense cm_sense ib1 ib2 ibc vdd 0 bilrot_ota",
+    lines = [f"vsup vdd 0 dc {vdd}", "iref 0 iref dc 10u", "xbias iref ib1 ib2 ibc ibv vdd 0 bilrot_bias",
+             "xota inp inn out_p out_n vcm cm_sense cm_sense ib1 ib2 ibc vdd 0 bilrot_ota",
+             "xvcm vcm vcm ibv vdd 0 bilrot_vcm",
              "vsig sig 0 dc 0 ac 1", "ecm cmref 0 vcm 0 1",
              "edrvp drive_p cmref sig 0 0.5", "edrvn drive_n cmref sig 0 -0.5",
              "cacp drive_p dcp 1", "cacn drive_n dcn 1",

@@ -8,7 +8,7 @@ SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_b
 CELL = "bilrot_bias"
 
 # One NMOS row from left to right, the reference diode between its copies; "D" is a dummy on vss
-ORDER = ["D", "M2", "M3", "M1", "M4", "D"]
+ORDER = ["D", "M2", "M3", "M1", "M4", "M5", "D"]
 RAIL_NET = "vss"
 
 # Drawing sizes in um

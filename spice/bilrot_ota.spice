@@ -1,8 +1,7 @@
 * Bilrot summing amplifier
-* The common-mode loop is open between cm_sense and cm_gate, and the vcm buffer's loop between vcm
-* and vcm_fb. The core joins both pairs with a wire, so that the loop testbenches can open them
-* on the extracted cell.
-.subckt bilrot_ota inp inn outp outn vcm vcm_fb cm_sense cm_gate ib1 ib2 ibc vdd vss
+* The common-mode loop is open between cm_sense and cm_gate. The core joins the pair with a wire,
+* so that the cmfb testbench can open it on the extracted cell. vcm comes from bilrot_vcm.
+.subckt bilrot_ota inp inn outp outn vcm cm_sense cm_gate ib1 ib2 ibc vdd vss
 
 * input pair, gm/ID 17 at 0.13 uA/um and L 0.35 gives gm1 2.3 mS at 128 uA (build/gmid/pfet_01v8_lvt.csv)
 * Bulk on vdd raises Vsg by about 0.12 V, which keeps the pair saturated with its drains at the second-stage Vgs.
@@ -93,49 +92,4 @@ XM19 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=2.61 as=5.22 pd=18.58 p
 * and the sense side still conducts when the outputs start low.
 XM20 cmd cmd vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=1.74 as=2.32 pd=13.74 ps=18.32 nf=3
 XM21 cmr cmr vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=1.74 as=2.32 pd=13.74 ps=18.32 nf=3
-
-* vcm divider, 3 x 6 units for 10 uA at 1.8 V, 5 pF on the tap
-XR8a vdd r8_1 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR8b r8_1 r8_2 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR8c r8_2 r8_3 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR8d r8_3 r8_4 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR8e r8_4 r8_5 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR8f r8_5 vtap vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR9a vtap r9_1 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR9b r9_1 r9_2 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR9c r9_2 r9_3 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR9d r9_3 r9_4 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR9e r9_4 r9_5 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR9f r9_5 vref vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR10a vref r10_1 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR10b r10_1 r10_2 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR10c r10_2 r10_3 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR10d r10_3 r10_4 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR10e r10_4 r10_5 vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XR10f r10_5 vss vss sky130_fd_pr__res_high_po w=0.69 l=20.1
-XC5 vref vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* vcm buffer pair, 5 uA each at L 1 (build/gmid/pfet_01v8_lvt.csv)
-* Keep the pair narrow. A wider pair drops its Vsg faster than its Vdsat, and starves it at fs, 1.62 V, 85 C.
-XM22 bo vref btail btail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nf=2
-XM23 bd vcm_fb btail btail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nf=2
-* buffer tail, 2 units of 9 um for 10 uA
-XM24 btail ibc vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=2.61 as=5.22 pd=18.58 ps=37.16 nf=2
-* buffer mirror, low threshold at L 2 so that bo sits low enough for the pair (build/gmid/nfet_01v8_lvt.csv)
-XM25 bd bd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2
-XM26 bo bd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2
-* buffer output, 8 times the mirror at 40 uA
-XM27 vcm bo vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=4.64 as=5.22 pd=36.64 ps=41.22 nf=16
-* buffer source, 8 units of 9 um for 40 uA, enough to source 20 uA
-XM28 vcm ibc vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 ad=10.44 as=13.05 pd=74.32 ps=92.9 nf=8
-
-* buffer compensation, 4 units (10.8 kOhm) and 2.5 pF
-* At code 8 the parked I legs hang 53 pF behind 1.75 kOhm on vcm, which costs phase near 2 MHz,
-* so the crossover is held to about 1.5 MHz.
-XR11a bo r11_1 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
-XR11b r11_1 r11_2 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
-XR11c r11_2 r11_3 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
-XR11d r11_3 zb vss sky130_fd_pr__res_high_po w=1.41 l=10.5
-XC6 zb vcm sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XC7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends bilrot_ota
