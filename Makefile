@@ -4,8 +4,8 @@ PYTHON ?= python3
 export TMPDIR := /tmp
 
 PACKAGES := pytest matplotlib gdstk
-CONFIGS := signoff/bilrot_quad.toml signoff/bilrot_dac.toml signoff/bilrot_bias.toml signoff/bilrot_ota.toml \
-           signoff/bilrot.toml signoff/bilrot_crossed.toml
+CONFIGS := signoff/bilrot_quad.toml signoff/bilrot_dac.toml signoff/bilrot_bias.toml signoff/bilrot_vcm.toml \
+           signoff/bilrot_ota.toml signoff/bilrot.toml signoff/bilrot_crossed.toml
 
 .PHONY: all packages test signoff check main clean
 
