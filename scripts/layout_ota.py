@@ -30,8 +30,8 @@ def devices(path=SCHEMATIC):
 PORTS, MOS, RES, UNIT_LENGTH, CAP = devices()
 
 # Vertical tracks of the side channels, innermost first; the two sides mirror pair by pair
-LEFT = "s1p sp zp outp inp cm_sense tail ib1 nfix sfix cmd cm_gate ctail ibc vss vdd".split()
-RIGHT = "s1n sn zn outn inn cm_sense ib2 cmr vcm btail vref bo bd vcm_fb zb vss vdd".split()
+LEFT = "s1p sp zp outp inp cm_sense tail ib1 sfix cmd cm_gate ibc vss vdd".split()
+RIGHT = "s1n sn zn outn inn cm_sense ctail ib2 nfix cmr vcm ibc vss vdd".split()
 
 
 def units(device, count):
@@ -51,9 +51,6 @@ def loads(pattern):
 # Rows from the bottom up, each of one or more groups side by side; the group marked "centre" sits on the
 # axis. An island is (first net, fingers), and "D" is a dummy finger on the group's rail.
 ROWS = [
-    [{"name": "buffer_nmos", "type": "n", "rail": "vss", "down": {"vss"},
-      "islands": [("vss", ["D"]), ("vss", units("M27", 8)), ("vss", units("M25", 2) + units("M26", 2)),
-                  ("vss", units("M27", 8)), ("vss", ["D"])]}],
     [{"name": "loads_a", "type": "n", "rail": "vss", "down": {"vss", "sp", "sn", "sfix"},
       "islands": loads("ABABRABAB")}],
     [{"name": "loads_b", "type": "n", "rail": "vss", "down": {"vss", "sp", "sn", "sfix"},
@@ -63,36 +60,31 @@ ROWS = [
     [{"name": "steered", "type": "n", "rail": "vss", "down": {"vss"},
       "islands": [("vss", ["D"]), ("vss", units("M7", 3)), ("vss", units("M20", 3)),
                   ("cmr", units("M21", 3)), ("s1n", units("M8", 3)), ("vss", ["D"])]}],
-    [{"name": "buffer_pair", "type": "p", "rail": "btail", "down": {"btail"},
-      "islands": [("btail", ["D"]), ("btail", units("M22", 2) + units("M23", 2)), ("btail", ["D"])]},
-     {"name": "second_stage", "type": "n", "rail": "vss", "down": {"vss"}, "centre": True,
-      "islands": [("vss", ["D"]), ("outp", ["M11"] + (units("M12", 2) + units("M11", 2)) * 3 + ["M12"]),
-                  ("vss", ["D"])]},
-     {"name": "cmfb_pair", "type": "p", "rail": "ctail", "down": {"ctail"},
+    [{"name": "cmfb_pair", "type": "p", "rail": "ctail", "down": {"ctail"},
       "islands": [("ctail", ["D"]), ("ctail", ["M16", "M16", "M17", "M17"]), ("ctail", ["D"])]}],
-    [{"name": "res_069", "res": 0.69,
-      "order": ["D"] + [f"R8{c}" for c in "abcdef"] + ["R9a", "R9b", "R9c"]
-      + ["R6a", "R7a", "R7b", "R6b", "R6c", "R7c", "R7d", "R6d", "R6e", "R7e"]
-      + ["R9d", "R9e", "R9f"] + [f"R10{c}" for c in "abcdef"] + ["D"]}],
-    [{"name": "res_141", "res": 1.41,
-      "order": ["D", "R11a", "R11b", "R3a", "R3b", "R3c", "R3d", "R3e", "R4c", "R5b", "R4a", "R1",
-                "R3f", "R2", "R5a", "R4b", "R5c", "R3g", "R3h", "R3i", "R3j", "R3k", "R11c", "R11d", "D"]}],
-    [{"name": "tail", "type": "p", "rail": "vdd", "down": {"vdd"},
-      "islands": [("vdd", ["D"]), ("vdd", units("M3", 13)), ("ib1", ["M4", "M9"]),
-                  ("tail", units("M3", 13)), ("vdd", ["D"])]},
-     {"name": "cmfb_sources", "type": "p", "rail": "vdd", "down": {"vdd"},
-      "islands": [("vdd", ["D"]), ("vdd", units("M18", 4) + units("M28", 4) + units("M19", 2)
-                                   + units("M24", 2) + units("M28", 4) + units("M18", 4)), ("vdd", ["D"])]}],
+    [{"name": "cmfb_sources", "type": "p", "rail": "vdd", "down": {"vdd"},
+      "islands": [("vdd", ["D"]), ("vdd", units("M18", 4) + units("M19", 2) + units("M18", 4)), ("vdd", ["D"])]}],
+    [{"name": "second_stage", "type": "n", "rail": "vss", "down": {"vss"}, "centre": True,
+      "islands": [("vss", ["D"]), ("outp", ["M11"] + (units("M12", 2) + units("M11", 2)) * 3 + ["M12"]),
+                  ("vss", ["D"])]}],
     [{"name": "second_sources", "type": "p", "rail": "vdd", "down": {"vdd"},
       "islands": [("vdd", ["D"]), ("vdd", units("M13", 10)), ("vdd", ["M15"]),
                   ("vdd", units("M14", 10)), ("vdd", ["D"])]}],
+    [{"name": "res_141", "res": 1.41,
+      "order": ["D", "R3a", "R3b", "R3c", "R3d", "R3e", "R4c", "R5b", "R4a", "R1", "R3f", "R2", "R5a", "R4b",
+                "R5c", "R3g", "R3h", "R3i", "R3j", "R3k", "D"]}],
+    [{"name": "tail", "type": "p", "rail": "vdd", "down": {"vdd"},
+      "islands": [("vdd", ["D"]), ("vdd", units("M3", 13)), ("ib1", ["M4", "M9"]),
+                  ("tail", units("M3", 13)), ("vdd", ["D"])]}],
+    [{"name": "res_069", "res": 0.69,
+      "order": ["D", "R6a", "R7e", "R7d", "R6b", "R6c", "R7c", "R7b", "R6d", "R6e", "R7a", "D"]}],
     [{"name": "input_pair", "type": "p", "rail": "vdd", "down": {"vdd", "tail"},
       "islands": [("vdd", ["D"]), ("tail", abba("M1", "M2", 5) + abba("M2", "M1", 5)), ("vdd", ["D"])]}],
 ]
 
 # Capacitors in a column over the rows, from the bottom up; a pair mirrors about the axis. The rows use no met3,
 # so the plates may cover them, and the tracks keep clear of the column.
-CAP_ROWS = [["C1", "C2"], ["C3", "C4"], ["C5"], ["C6"], ["C7"]]
+CAP_ROWS = [["C1", "C2"], ["C3", "C4"]]
 
 # Drawing sizes in um
 ISLAND_GAP = 1.0
