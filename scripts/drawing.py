@@ -92,6 +92,48 @@ def read_schematic(path, cell):
     return ports, devices
 
 
+def block_devices(path, cell):
+    """Ports, transistors, resistor units by width, unit lengths and capacitors of a block's schematic.
+
+    A transistor is (flavour, w, l, fingers, drain, gate, source, bulk). Every resistor of one width
+    must be the same unit.
+    """
+    ports, found = read_schematic(path, cell)
+    mos, res, unit_length, cap = {}, {}, {}, {}
+    for device in found:
+        name, kind = device["name"], device["kind"]
+        if kind == "res":
+            width, length = device["w"], device["l"]
+            if unit_length.setdefault(width, length) != length:
+                raise SystemExit(f"layout: {name} is not the unit of width {width}")
+            res.setdefault(width, {})[name] = tuple(device["nets"])
+        elif kind == "cap":
+            cap[name] = (*device["nets"], device["w"], device["l"])
+        else:
+            mos[name] = (kind, device["w"], device["l"], int(device.get("nf", 1)), *device["nets"])
+    return ports, mos, res, unit_length, cap
+
+
+def finger_size(mos, device):
+    """Finger width, length and flavour of a transistor of block_devices."""
+    flavour, width, length, fingers = mos[device][:4]
+    return width / fingers, length, flavour
+
+
+def island_nets(mos, first, fingers):
+    """Source and drain nets along an island of fingers ("D" a dummy), starting with first."""
+    nets = [first]
+    for device in fingers:
+        if device == "D":
+            nets.append(nets[-1])
+            continue
+        drain, _, source = mos[device][4:7]
+        if nets[-1] not in (drain, source):
+            raise SystemExit(f"layout: {device} does not reach {nets[-1]}")
+        nets.append(source if nets[-1] == drain else drain)
+    return nets
+
+
 def bus_name(net):
     """Port name of a bus bit as the layout labels it: trim_3 stays trim_3."""
     return re.sub(r"\[(\d+)\]$", r"_\1", net)

@@ -2,32 +2,13 @@
 
 import pathlib
 
-from drawing import (HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, command, finish, mim_unit, mos_row,
-                     read_schematic, res_marker, res_segment, snap, tap_ring, via1, via2)
+from drawing import (HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, block_devices, command, finger_size, finish,
+                     island_nets, mim_unit, mos_row, res_marker, res_segment, snap, tap_ring, via1, via2)
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_ota.spice"
 
 
-def devices(path=SCHEMATIC):
-    """Transistors, resistor units by width, unit lengths and capacitors of the amplifier's schematic."""
-    ports, found = read_schematic(path, "bilrot_ota")
-    mos, res, unit_length, cap = {}, {}, {}, {}
-    for device in found:
-        name, kind = device["name"], device["kind"]
-        if kind == "res":
-            width, length = device["w"], device["l"]
-            if unit_length.setdefault(width, length) != length:
-                raise SystemExit(f"layout: {name} is not the unit of width {width}")
-            res.setdefault(width, {})[name] = tuple(device["nets"])
-        elif kind == "cap":
-            cap[name] = (*device["nets"], device["w"], device["l"])
-        else:
-            drain, gate, source, _ = device["nets"]
-            mos[name] = (kind, device["w"], device["l"], int(device.get("nf", 1)), drain, gate, source)
-    return ports, mos, res, unit_length, cap
-
-
-PORTS, MOS, RES, UNIT_LENGTH, CAP = devices()
+PORTS, MOS, RES, UNIT_LENGTH, CAP = block_devices(SCHEMATIC, "bilrot_ota")
 
 # Vertical tracks of the side channels, innermost first; the two sides mirror pair by pair
 LEFT = "s1p sp zp outp inp cm_sense tail ib1 sfix cmd cm_gate ibc vss vdd".split()
@@ -103,38 +84,19 @@ TRACK_CLEAR = 2.0   # tracks stay 1.34 um off capm
 
 # MOS groups
 
-def finger_size(device):
-    flavour, width, length, fingers = MOS[device][:4]
-    return width / fingers, length, flavour
-
-
-def island_nets(first, fingers):
-    """Source and drain nets along an island, starting with first."""
-    nets = [first]
-    for device in fingers:
-        if device == "D":
-            nets.append(nets[-1])
-            continue
-        drain, _, source = MOS[device][4:]
-        if nets[-1] not in (drain, source):
-            raise SystemExit(f"layout: {device} does not reach {nets[-1]}")
-        nets.append(source if nets[-1] == drain else drain)
-    return nets
-
-
 def plan_mos(group):
     """Place the islands of a MOS group from x = 0 and list its pins."""
     islands, x = [], 0.0
     for k, (first, fingers) in enumerate(group["islands"]):
         if fingers[0] == "D":
             neighbour = group["islands"][k + 1 if k == 0 else k - 1][1][0]
-            width, length, _ = finger_size(neighbour)
+            width, length, _ = finger_size(MOS, neighbour)
         else:
-            width, length, _ = finger_size(fingers[0])
-        nets = island_nets(first, fingers)
+            width, length, _ = finger_size(MOS, fingers[0])
+        nets = island_nets(MOS, first, fingers)
         islands.append({"x": x, "w": width, "l": length, "fingers": fingers, "nets": nets})
         x += len(fingers) * (SD + length) + SD + ISLAND_GAP
-    flavour = {finger_size(device)[2] for _, fingers in group["islands"] for device in fingers if device != "D"}
+    flavour = {finger_size(MOS, device)[2] for _, fingers in group["islands"] for device in fingers if device != "D"}
     if len(flavour) != 1:
         raise SystemExit(f"layout: group {group['name']} mixes {flavour}")
     group["flavour"] = flavour.pop()

@@ -2,8 +2,8 @@
 
 import pathlib
 
-from drawing import (HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, command, finish, mim_unit, mos_row,
-                     read_schematic, res_marker, res_segment, snap, tap_ring, via1, via2)
+from drawing import (HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, block_devices, command, finger_size, finish,
+                     island_nets, mim_unit, mos_row, res_marker, res_segment, snap, tap_ring, via1, via2)
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_vcm.spice"
 CELL = "bilrot_vcm"
@@ -58,26 +58,7 @@ MET4_SPACE = 0.3
 
 # Schematic
 
-def devices(path=SCHEMATIC):
-    """Ports, transistors, resistor units by width, unit lengths and capacitors of the block's schematic."""
-    ports, found = read_schematic(path, CELL)
-    mos, res, unit_length, cap = {}, {}, {}, {}
-    for device in found:
-        name, kind = device["name"], device["kind"]
-        if kind == "res":
-            width, length = device["w"], device["l"]
-            if unit_length.setdefault(width, length) != length:
-                raise SystemExit(f"layout: {name} is not the unit of width {width}")
-            res.setdefault(width, {})[name] = tuple(device["nets"])
-        elif kind == "cap":
-            cap[name] = (*device["nets"], device["w"], device["l"])
-        else:
-            drain, gate, source, bulk = device["nets"]
-            mos[name] = (kind, device["w"], device["l"], int(device.get("nf", 1)), drain, gate, source, bulk)
-    return ports, mos, res, unit_length, cap
-
-
-PORTS, MOS, RES, UNIT_LENGTH, CAP = devices()
+PORTS, MOS, RES, UNIT_LENGTH, CAP = block_devices(SCHEMATIC, CELL)
 
 
 def check_placement():
@@ -121,34 +102,15 @@ check_placement()
 
 # MOS rows
 
-def finger_size(device):
-    flavour, width, length, fingers = MOS[device][:4]
-    return width / fingers, length, flavour
-
-
-def island_nets(first, fingers):
-    """Source and drain nets along an island, starting with first."""
-    nets = [first]
-    for device in fingers:
-        if device == "D":
-            nets.append(nets[-1])
-            continue
-        drain, _, source = MOS[device][4:7]
-        if nets[-1] not in (drain, source):
-            raise SystemExit(f"layout: {device} does not reach {nets[-1]}")
-        nets.append(source if nets[-1] == drain else drain)
-    return nets
-
-
 def plan_mos(row):
     """Place the islands of a MOS row from x = 0 and list its pins as (net, x, side, (what, island))."""
     islands, x = [], 0.0
     for k, (first, fingers) in enumerate(row["islands"]):
         model = row["islands"][k + 1 if k == 0 else k - 1][1][0] if fingers[0] == "D" else fingers[0]
-        width, length, _ = finger_size(model)
-        islands.append({"x": x, "w": width, "l": length, "fingers": fingers, "nets": island_nets(first, fingers)})
+        width, length, _ = finger_size(MOS, model)
+        islands.append({"x": x, "w": width, "l": length, "fingers": fingers, "nets": island_nets(MOS, first, fingers)})
         x += len(fingers) * (SD + length) + SD + ISLAND_GAP
-    flavours = {finger_size(device)[2] for _, fingers in row["islands"] for device in fingers if device != "D"}
+    flavours = {finger_size(MOS, device)[2] for _, fingers in row["islands"] for device in fingers if device != "D"}
     if len(flavours) != 1:
         raise SystemExit(f"layout: row {row['name']} mixes {sorted(flavours)}")
     row["flavour"] = flavours.pop()
