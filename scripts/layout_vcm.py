@@ -8,6 +8,8 @@ from drawing import (HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, block_devices, c
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_vcm.spice"
 CELL = "bilrot_vcm"
 
+PORTS, MOS, RES, UNIT_LENGTH, CAP = block_devices(SCHEMATIC, CELL)
+
 
 def units(device, count):
     return [device] * count
@@ -19,7 +21,8 @@ DIVIDER = ["R8a", "R8b", "R9a", "R9b", "R10a", "R10b", "R9c", "R9d", "R10c", "R1
            "R8c", "R8d", "R10e", "R10f", "R8e", "R8f", "R9e", "R9f"]
 
 # Rows from the bottom up, centred on the track channel. An island is (first net, fingers), and "D" is a dummy
-# finger on the row's rail, or a resistor unit with both heads on vss.
+# finger on the row's rail, or a resistor unit with both heads on vss. The zero resistor's row holds its units
+# in the schematic's order, as many as there are.
 ROWS = [
     {"name": "mirror", "type": "n", "rail": "vss", "down": {"vss"},
      "islands": [("vss", ["D"]), ("vss", units("M27", 8)), ("bd", ["M25", "M26", "M26", "M25"]),
@@ -30,7 +33,7 @@ ROWS = [
      "islands": [("vdd", ["D"]),
                  ("btail", ["M24"] + units("M28", 4) + units("M29", 2) + units("M28", 4) + ["M24"]),
                  ("vdd", ["D"])]},
-    {"name": "zero", "res": 1.41, "order": ["D"] + [f"R11{c}" for c in "abcdefghijkl"] + ["D"]},
+    {"name": "zero", "res": 1.41, "order": ["D"] + list(RES[1.41]) + ["D"]},
     {"name": "divider", "res": 0.69, "order": ["D"] + DIVIDER + ["D"]},
 ]
 
@@ -56,9 +59,6 @@ TRACK_CLEAR = 2.0   # from a plate's met3 to the nearest track
 MET4_SPACE = 0.3
 
 
-# Schematic
-
-PORTS, MOS, RES, UNIT_LENGTH, CAP = block_devices(SCHEMATIC, CELL)
 
 
 def check_placement():
