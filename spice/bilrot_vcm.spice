@@ -1,6 +1,6 @@
 * Bilrot common-mode reference
-* The vdd/3 divider and its buffer. The buffer's loop is open between vcm and vcm_fb, and the
-* core joins the pair with a wire, so that the loop testbenches can open it on the extracted cell.
+* The buffer's loop is open between vcm and vcm_fb. The core joins the pair with a wire, so that the
+* vcm loop testbench can open it on the extracted cell.
 .subckt bilrot_vcm vcm vcm_fb ibv vdd vss
 
 * bias diode, 2 units of 9 um at 10 uA from the bias block's fourth output (build/gmid/pfet_01v8.csv)
@@ -41,11 +41,11 @@ XM27 vcm bo vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=4.64 as=5.22 pd=36.6
 * buffer source, 8 units of 9 um for 40 uA, enough to source 20 uA
 XM28 vcm ibv vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 ad=10.44 as=13.05 pd=74.32 ps=92.9 nf=8
 
-* buffer compensation, Cc of 8.2 pF with Rz of 12 units (32.4 kOhm at tt)
-* At code 8 the parked legs hang the I and Q nodes' 53 to 72 pF behind 1.75 kOhm a rotator on vcm:
-* a pole near gm27/Cload and a zero near 1/(Rleg Cload), which cost up to 35 deg near 1 MHz with two
-* rotators. Cc sets the crossover at 0.4 to 0.7 MHz, and Rz puts a zero at about 0.6 MHz, above
-* 1/gm27 by 30 kOhm, which gives back most of the load's lag (design runs, vcm_alone bench).
+* buffer compensation, Cc of 8.2 pF and Rz of 12 units (32.4 kOhm at tt)
+* At code 8 the parked legs hang the I and Q nodes' 53 to 72 pF on vcm behind 1.75 kOhm a rotator.
+* That load adds a pole near gm27/Cload and a zero near 1/(Rleg Cload), up to 35 deg of lag near
+* 1 MHz with two rotators. Cc holds the crossover to 0.4 to 0.7 MHz, and Rz, well above 1/gm27, puts
+* a zero near 0.6 MHz that gives back most of that lag (vcm_alone bench, design runs).
 XR11a bo r11_1 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR11b r11_1 r11_2 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR11c r11_2 r11_3 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
