@@ -37,7 +37,11 @@ if $?loop_data
 end
 
 * read the margin at the first crossover
+* Take the crossover phase between -360 and 0 deg. A loop whose low-frequency phase sits at 180 deg
+* (the common-mode loop, with its inner loop through the input pair's tail) otherwise reads 360 deg
+* high or low, depending on which side of 180 deg the sweep's first point falls.
 meas ac crossover_hz when loop_db=0 fall=1
 meas ac loop_phase_deg find loop_deg at=crossover_hz
-let phase_margin_deg = 180+loop_phase_deg
+let loop_wrapped_deg = loop_phase_deg-360*ceil(loop_phase_deg/360)
+let phase_margin_deg = 180+loop_wrapped_deg
 print phase_margin_deg

@@ -19,7 +19,7 @@ GM2, R2, C2 = 1e-3, 10e3, 2e-12
 RIN, CIN = 10e3, 1e-12
 
 
-def loop_deck(gm1=GM1, probes=True):
+def loop_deck(gm1=GM1, probes=True, sign=1):
     settings = ['set loop_fwd = "v(x)"', 'set loop_ret = "v(y)"', 'set loop_iret = "i(vinj)"'] if probes else []
     return "\n".join([
         "two-pole loop",
@@ -29,7 +29,7 @@ def loop_deck(gm1=GM1, probes=True):
         f"g1 n1 0 x 0 {gm1:g}",
         f"r1 n1 0 {R1:g}",
         f"c1 n1 0 {C1:g}",
-        f"g2 0 y n1 0 {GM2:g}",
+        f"g2 0 y n1 0 {sign * GM2:g}",
         f"r2 y 0 {R2:g}",
         f"c2 y 0 {C2:g}",
         f"rin x 0 {RIN:g}",
@@ -91,6 +91,15 @@ def test_two_pole_loop_margin(tmp_path):
     assert len(margins) == 1 and len(crossovers) == 1
     assert margins[0] == pytest.approx(margin, abs=1.0)
     assert crossovers[0] == pytest.approx(crossover, rel=0.02)
+
+
+def test_inverted_loop_reads_no_margin(tmp_path):
+    crossover, margin = known_margin()
+    print(f"the same loop with its sign turned must read {margin - 180:.2f} deg, whichever side of 180 deg it starts")
+    margins, crossovers = run(tmp_path, loop_deck(sign=-1))
+    print(f"loop lines read {margins} deg at {crossovers} Hz")
+    assert len(margins) == 1
+    assert margins[0] == pytest.approx(margin - 180, abs=1.0)
 
 
 def test_loop_without_crossover_fails(tmp_path):
