@@ -9,8 +9,8 @@ specification. R11 to R16 come from a reading of the first circuit, with decks w
 benches and the short benches run at crossings of the specification's ranges, and R17 to R21 from a
 reading of the plan for the drawn amplifier. R22 to R29 come from a reading of the drawn amplifier's
 landing and of the plan for the drawn network, DACs and bias, the second rotator and power-down.
-R22, R23, R25 and R29 belong to the second rotator and to the vcm block that it needs, which are not
-built yet; their rows stand in signoff/pending. C1 to C3 are the crossings at which a block failed
+R25 and R29 are mended by the vcm block, bilrot_vcm. R22 and R23 belong to the second rotator, which
+is not built yet, and stand in signoff/pending. C1 to C3 are the crossings at which a block failed
 (doc/crossings.rst).
 
 .. list-table::
@@ -168,9 +168,9 @@ built yet; their rows stand in signoff/pending. C1 to C3 are the crossings at wh
    * - R21
      - The vcm buffer's own loop was never shown stable
      - moderate
-     - The cell carries the buffer's break as the pins vcm and vcm_fb, and a vcm loop bench measures
-       it at codes 0 and 8
-     - vcm_loop bench (row vcm_loop_margin, at least 45 deg) at every corner and crossing
+     - The buffer's cell (bilrot_ota then, bilrot_vcm now) carries the buffer's break as the pins vcm
+       and vcm_fb, and a vcm loop bench measures it at codes 0 and 8
+     - vcm_loop bench (row vcm_loop_margin, at least 55 deg since R29) at every corner and crossing
    * - R22
      - The second rotator's isolation cannot reach 0.1 deg through a shared network: at tt the
        amplifier's gain at 2 MHz is about 66, so the other rotator's selected legs feed about 0.03 of
@@ -197,8 +197,12 @@ built yet; their rows stand in signoff/pending. C1 to C3 are the crossings at wh
      - All of the single rotator's 550.8 uA flows in the amplifier cell with its vcm section, so
        two cells draw 1,101.6 uA against 1,100
      - moderate
-     - The vcm divider and buffer become their own block, one for both rotators
-     - the second rotator's current bench (not built yet)
+     - The vcm divider and buffer became their own block, bilrot_vcm, one for both rotators, with its
+       own bias diode fed by a fourth 10 uA output of bilrot_bias. Two amplifier cells and one vcm
+       block are then about 1,052 uA
+     - the single rotator's current bench (row supply_current, 560 uA at tt, clean-clone run of
+       5c76b77); the second rotator's current bench is not built yet (signoff/pending,
+       second_rotator)
    * - R26
      - A circuit fault reaches the model only through the block fits, so the agreement row moves by
        about 0 while both sides move from 0.6 to 5.4 deg
@@ -224,8 +228,14 @@ built yet; their rows stand in signoff/pending. C1 to C3 are the crossings at wh
      - The vcm buffer's loop has 49.0 deg at ff_hot against a row of 45, and a second rotator
        doubles its load
      - moderate
-     - The buffer is redesigned in its own block for both rotators' load
-     - the vcm loop bench on the single and second rotator (not built yet)
+     - The buffer in bilrot_vcm has a Miller capacitor of 8.2 pF and a zero resistor of 32.4 kOhm
+       (doc/failures.rst, "vcm buffer loop with two rotators' legs"), and the vcm loop rows of the
+       single rotator and of the crossed corners are raised to 55 deg
+     - row vcm_loop_margin of signoff/bilrot_vcm.toml (the extracted block with one and with two
+       rotators' parked legs, at least 55 deg at every corner, worst 69.0 deg at ff_hot), the vcm_loop
+       bench of signoff/bilrot.toml (worst 94.9 deg at ff_hot) and signoff/bilrot_crossed.toml (worst
+       91.6 deg at fs_1v62_85), all in the clean-clone run of 5c76b77, and the 30 crossings (design
+       runs, at least 93.8 deg); the second rotator's own vcm loop bench is not built yet
    * - C1
      - fs, 1.62 V, 85 C: headroom -110 to -112 mV (cmfb pair), vcm_shift 15.6 to 19.8 mV
      - serious

@@ -254,6 +254,56 @@ Fix: the buffer's Miller capacitor went from 1.6 to 2.5 pF, which gave 52.1 deg 
 The extracted amplifier reads 49.0 deg at ff_hot (vcm_loop bench, extracted), which meets the row
 with little to spare.
 
+vcm buffer loop with two rotators' legs
+---------------------------------------
+
+Moved unchanged into bilrot_vcm, the buffer read 41.7 deg at ff_hot and 44.9 to 54.3 deg at the
+other corners with the parked legs of two rotators at code 8, and 55.2 to 71.8 deg with one
+rotator's (vcm_alone bench, schematic, design runs), against a row of 55.
+
+Cause: the parked I legs and the I DAC's dummy legs hang the I and Q nodes (53 to 72 pF each) on
+vcm behind 1.75 kOhm a rotator. Seen from the buffer's output stage (gm27 about 0.6 mS by hand)
+this is a pole near gm27/Cload and a zero near 1/(Rleg Cload), which together lag by up to about
+35 deg between 0.5 and 2 MHz with two rotators (hand estimate). The buffer crossed over at 0.8 to 1.0 MHz, in the middle of that
+lag.
+
+Fix: the Miller capacitor went from 2.5 to 8.2 pF (four 32 um MIM units), which moves the crossover
+to 0.4 to 0.7 MHz, and the zero resistor from 10.8 to 32.4 kOhm (twelve 1.41 um units), which puts a
+left-half-plane zero at about 0.6 MHz and gives back most of the load's lag. A larger capacitor
+alone was not enough: 5 pF gave 48.1 deg and 10 pF gave 53.7 deg at the worst corner with two
+rotators (design runs, ideal Cc). The block alone now reads 69.0 deg with two rotators and 76.9 deg
+with one at ff_hot, its worst corner (signoff/bilrot_vcm.toml, extracted). The output stage's
+current stays at 40 uA, because more current would cost the second rotator's supply row.
+
+The whole rotator's own vcm loop reads more than the block bench, 95 to 127 deg (vcm_loop bench,
+schematic and extracted). There the driver's common mode is referenced to vcm and the network's
+resistors tie the I nodes to it, while the block bench hangs the node capacitors to ground. A margin
+above 90 deg means here that the loop gain falls like a single pole through its crossover (0.9 to
+2.1 MHz over the corners), with more than 30 dB of gain margin (loop gain curve at ff_hot, code 8,
+design run).
+
+Common-mode margin read 360 deg high
+-------------------------------------
+
+With the vcm buffer in its own block, the cmfb bench read 422.7 deg at tt (extracted) and 429.2 deg
+(schematic), against 69.3 deg for the same amplifier before (cmfb bench at tt, schematic). The
+crossover was the same, 6.5 MHz, and so was the phase there, less 360 deg.
+
+Cause: the common-mode loop, opened at cm_gate, holds an inner loop of its own. A fall of the output
+common mode pulls the summing nodes down through Rf, the input pair's tail node follows, the tail
+source gives more current into s1p and s1n, and the second stage pulls the outputs further down. The
+opened loop therefore reads 43 dB at 180 deg at low frequency (ac at 10 Hz: cm_gate -7.2 mV against
+cm_sense -1.007 V for a 1 V injection), and the loop lines unwrap the phase from the sweep's first
+point. The changed vcm loop moved that point from just below -180 deg to just above +180 deg. The
+toy loop of tests/test_loop.py with its sign turned read 248 deg in the same way, a wide margin for
+a loop with none.
+
+Fix: the loop lines take the crossover phase between -360 and 0 deg before they add 180 deg, and
+test_inverted_loop_reads_no_margin holds them to it. The differential, vcm and block loops, whose
+crossover phase already lay in that range, read as before. The common-mode loop reads 69.2 deg at
+tt on the schematic, as before the vcm block. Its inner loop is stabilised by the CMFB, and the
+start-up transients and every transient bench settle.
+
 Layout DRC at the tap ring corners
 ----------------------------------
 

@@ -57,7 +57,7 @@ def plot_phase(runs, out):
     bottom.set_ylabel("gain below the largest, dB")
     bottom.set_xlabel("phase code")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Bilrot after trim, four extracted blocks, phase bench at 2 MHz", fontsize=10)
+    figure.suptitle("Bilrot after trim, five extracted blocks, phase bench at 2 MHz", fontsize=10)
     figure.tight_layout()
     output = out / "phase_error.png"
     figure.savefig(output, dpi=90)
@@ -76,7 +76,7 @@ def plot_noise(runs, out):
     axes.set_ylim(0, 55)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8, ncol=3, loc="lower right")
-    axes.set_title("Input-referred noise at 2 MHz after trim, four extracted blocks, noise bench", fontsize=10)
+    axes.set_title("Input-referred noise at 2 MHz after trim, five extracted blocks, noise bench", fontsize=10)
     figure.tight_layout()
     output = out / "input_noise.png"
     figure.savefig(output, dpi=90)
@@ -98,7 +98,7 @@ def plot_loop(runs, out):
     bottom.set_ylabel("phase, deg")
     bottom.set_xlabel("frequency, Hz")
     bottom.grid(True, which="both", alpha=0.3)
-    figure.suptitle("Differential loop gain at code 4, four extracted blocks, stability bench", fontsize=10)
+    figure.suptitle("Differential loop gain at code 4, five extracted blocks, stability bench", fontsize=10)
     figure.tight_layout()
     output = out / "loop_gain.png"
     figure.savefig(output, dpi=90)
