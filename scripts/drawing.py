@@ -134,6 +134,42 @@ def island_nets(mos, first, fingers):
     return nets
 
 
+def plan_islands(mos, islands, gap, name):
+    """Place islands of fingers from x = 0, each with its x, finger size, fingers and nets.
+
+    A dummy island takes the finger size of its neighbour. Returns the islands, the row's width and
+    height, and its one flavour.
+    """
+    placed, x = [], 0.0
+    for k, (first, fingers) in enumerate(islands):
+        model = islands[k + 1 if k == 0 else k - 1][1][0] if fingers[0] == "D" else fingers[0]
+        width, length, _ = finger_size(mos, model)
+        placed.append({"x": x, "w": width, "l": length, "fingers": fingers, "nets": island_nets(mos, first, fingers)})
+        x += len(fingers) * (SD + length) + SD + gap
+    flavours = {finger_size(mos, device)[2] for _, fingers in islands for device in fingers if device != "D"}
+    if len(flavours) != 1:
+        raise SystemExit(f"layout: {name} mixes {sorted(flavours)}")
+    return placed, x - gap, max(island["w"] for island in placed), flavours.pop()
+
+
+def plan_units(units, order, width, gap):
+    """Place resistor units of one width from x = 0, each with its top and bottom net.
+
+    Each unit is turned so that series neighbours meet on one side. "D" is a dummy with both heads
+    on vss.
+    """
+    segments, side_of = [], {}
+    for k, name in enumerate(order):
+        top, bottom = ("vss", "vss") if name == "D" else units[name]
+        if name != "D":
+            if side_of.get(top) == "bottom" or side_of.get(bottom) == "top":
+                top, bottom = bottom, top
+            side_of.setdefault(top, "top")
+            side_of.setdefault(bottom, "bottom")
+        segments.append({"name": name, "x": k * (width + gap) + width / 2, "top": top, "bottom": bottom})
+    return segments
+
+
 def bus_name(net):
     """Port name of a bus bit as the layout labels it: trim_3 stays trim_3."""
     return re.sub(r"\[(\d+)\]$", r"_\1", net)

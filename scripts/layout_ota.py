@@ -2,8 +2,8 @@
 
 import pathlib
 
-from drawing import (HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, block_devices, command, finger_size, finish,
-                     island_nets, mim_unit, mos_row, res_marker, res_segment, snap, tap_ring, via1, via2)
+from drawing import (HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, block_devices, command, finish, mim_unit, mos_row,
+                     plan_islands, plan_units, res_marker, res_segment, snap, tap_ring, via1, via2)
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_ota.spice"
 
@@ -86,23 +86,9 @@ TRACK_CLEAR = 2.0   # tracks stay 1.34 um off capm
 
 def plan_mos(group):
     """Place the islands of a MOS group from x = 0 and list its pins."""
-    islands, x = [], 0.0
-    for k, (first, fingers) in enumerate(group["islands"]):
-        if fingers[0] == "D":
-            neighbour = group["islands"][k + 1 if k == 0 else k - 1][1][0]
-            width, length, _ = finger_size(MOS, neighbour)
-        else:
-            width, length, _ = finger_size(MOS, fingers[0])
-        nets = island_nets(MOS, first, fingers)
-        islands.append({"x": x, "w": width, "l": length, "fingers": fingers, "nets": nets})
-        x += len(fingers) * (SD + length) + SD + ISLAND_GAP
-    flavour = {finger_size(MOS, device)[2] for _, fingers in group["islands"] for device in fingers if device != "D"}
-    if len(flavour) != 1:
-        raise SystemExit(f"layout: group {group['name']} mixes {flavour}")
-    group["flavour"] = flavour.pop()
+    islands, group["width"], group["height"], group["flavour"] = plan_islands(
+        MOS, group["islands"], ISLAND_GAP, f"group {group['name']}")
     group["plan"] = islands
-    group["width"] = x - ISLAND_GAP
-    group["height"] = max(island["w"] for island in islands)
     pins = []
     for island in islands:
         pitch = SD + island["l"]
@@ -130,32 +116,10 @@ def draw_island(d, island, x0, y0, group):
 
 def plan_res(group):
     width = group["res"]
-    length = UNIT_LENGTH[width]
-    pitch = width + RES_GAP
-    segments = []
-    for k, name in enumerate(group["order"]):
-        if name == "D":
-            ends = ("vss", "vss")
-        else:
-            ends = RES[width][name]
-        segments.append({"name": name, "x": k * pitch + width / 2, "ends": ends})
-
-    # Alternate each unit's direction, so that series neighbours meet on one side.
-    side_of = {}
-    for segment in segments:
-        a, b = segment["ends"]
-        if segment["name"] == "D":
-            segment["top"], segment["bottom"] = a, b
-            continue
-        if side_of.get(a) == "bottom" or side_of.get(b) == "top":
-            segment["top"], segment["bottom"] = b, a
-        else:
-            segment["top"], segment["bottom"] = a, b
-        side_of.setdefault(segment["top"], "top")
-        side_of.setdefault(segment["bottom"], "bottom")
+    segments = plan_units(RES[width], group["order"], width, RES_GAP)
     group["plan"] = segments
-    group["width"] = len(segments) * pitch - RES_GAP
-    group["height"] = length + 2 * HEAD
+    group["width"] = len(segments) * (width + RES_GAP) - RES_GAP
+    group["height"] = UNIT_LENGTH[width] + 2 * HEAD
     group["flavour"] = "res"
     pins = []
     for segment in segments:

@@ -2,8 +2,8 @@
 
 import pathlib
 
-from drawing import (HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, block_devices, command, finger_size, finish,
-                     island_nets, mim_unit, mos_row, res_marker, res_segment, snap, tap_ring, via1, via2)
+from drawing import (HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, block_devices, command, finish, mim_unit, mos_row,
+                     plan_islands, plan_units, res_marker, res_segment, snap, tap_ring, via1, via2)
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_vcm.spice"
 CELL = "bilrot_vcm"
@@ -59,8 +59,6 @@ TRACK_CLEAR = 2.0   # from a plate's met3 to the nearest track
 MET4_SPACE = 0.3
 
 
-
-
 def check_placement():
     """Refuse a placement that does not hold exactly the schematic's devices."""
     fingers, resistors = {}, {}
@@ -104,20 +102,9 @@ check_placement()
 
 def plan_mos(row):
     """Place the islands of a MOS row from x = 0 and list its pins as (net, x, side, (what, island))."""
-    islands, x = [], 0.0
-    for k, (first, fingers) in enumerate(row["islands"]):
-        model = row["islands"][k + 1 if k == 0 else k - 1][1][0] if fingers[0] == "D" else fingers[0]
-        width, length, _ = finger_size(MOS, model)
-        islands.append({"x": x, "w": width, "l": length, "fingers": fingers, "nets": island_nets(MOS, first, fingers)})
-        x += len(fingers) * (SD + length) + SD + ISLAND_GAP
-    flavours = {finger_size(MOS, device)[2] for _, fingers in row["islands"] for device in fingers if device != "D"}
-    if len(flavours) != 1:
-        raise SystemExit(f"layout: row {row['name']} mixes {sorted(flavours)}")
-    row["flavour"] = flavours.pop()
+    islands, row["width"], row["height"], row["flavour"] = plan_islands(
+        MOS, row["islands"], ISLAND_GAP, f"row {row['name']}")
     row["plan"] = islands
-    row["width"] = x - ISLAND_GAP
-    row["height"] = max(island["w"] for island in islands)
-
     pins = []
     for island in islands:
         pitch = SD + island["l"]
@@ -138,18 +125,9 @@ def plan_mos(row):
 def plan_res(row):
     """Place the units of a resistor row from x = 0, each turned so that series neighbours meet on one side."""
     width = row["res"]
-    pitch = width + RES_GAP
-    segments, side_of = [], {}
-    for k, name in enumerate(row["order"]):
-        a, b = ("vss", "vss") if name == "D" else RES[width][name]
-        if name != "D" and (side_of.get(a) == "bottom" or side_of.get(b) == "top"):
-            a, b = b, a
-        if name != "D":
-            side_of.setdefault(a, "top")
-            side_of.setdefault(b, "bottom")
-        segments.append({"name": name, "x": k * pitch + width / 2, "top": a, "bottom": b})
+    segments = plan_units(RES[width], row["order"], width, RES_GAP)
     row["plan"] = segments
-    row["width"] = len(segments) * pitch - RES_GAP
+    row["width"] = len(segments) * (width + RES_GAP) - RES_GAP
     row["height"] = UNIT_LENGTH[width] + 2 * HEAD
     row["flavour"] = "res"
     row["rail"] = "vss"
