@@ -386,3 +386,88 @@ def gate_pads(d, x0, top, length, fingers):
     for k in range(fingers):
         cx = x0 + k * (SD + length) + SD + length / 2
         d.box("poly", cx - 0.135, top + 0.155, cx + 0.135, top + 0.485)
+
+
+def plan_mos_row(mos, row, gap, name):
+    """Plan a MOS row of islands from x = 0 and list its pins as (net, x, side, (what, island)).
+
+    A source or drain goes down to its rail when its net is in row["down"], and a dummy island has one
+    pin, on the row's rail.
+    """
+    islands, row["width"], row["height"], row["flavour"] = plan_islands(mos, row["islands"], gap, name)
+    row["plan"] = islands
+    pins = []
+    for island in islands:
+        if island["fingers"][0] == "D":
+            continue
+        pitch = SD + island["l"]
+        for k, net in enumerate(island["nets"]):
+            side = "bottom" if net in row["down"] else "top"
+            pins.append((net, island["x"] + k * pitch + SD / 2, side, ("sd", island)))
+        for k, device in enumerate(island["fingers"]):
+            pins.append((mos[device][5], island["x"] + k * pitch + SD + island["l"] / 2, "top", ("gate", island)))
+    for island in islands:
+        if island["fingers"][0] == "D":
+            pins.append((row["rail"], island["x"] + SD / 2, "bottom", ("sd", island)))
+    row["pins"] = pins
+    return row
+
+
+def plan_resistor_row(units, unit_length, row, gap):
+    """Plan a row of resistor units of one width from x = 0 (plan_units), with a pin at each head."""
+    width = row["res"]
+    segments = plan_units(units[width], row["order"], width, gap)
+    row["plan"] = segments
+    row["width"] = len(segments) * (width + gap) - gap
+    row["height"] = unit_length[width] + 2 * HEAD
+    row["flavour"] = "res"
+    row["pins"] = [(segment[side], segment["x"], side, ("head", None))
+                   for segment in segments for side in ("top", "bottom")]
+    return row
+
+
+def strapped_nets(row, gap, tracked):
+    """Nets of a resistor row that join only two neighbouring heads on one side, so a strap serves for a rail."""
+    strapped = set()
+    if row["flavour"] != "res":
+        return strapped
+    pitch = row["res"] + gap
+    for net in {pin[0] for pin in row["pins"]}:
+        spots = [(x, side) for other, x, side, _ in row["pins"] if other == net]
+        xs = sorted(x for x, _ in spots)
+        one_side = len({side for _, side in spots}) == 1
+        if net not in tracked and one_side and len(xs) == 2 and xs[1] - xs[0] < 1.5 * pitch:
+            strapped.add(net)
+    return strapped
+
+
+def draw_planned_row(d, row, shift, y_device, unit_length, stub, local=()):
+    """Draw a row planned by plan_islands or plan_units, and run each pin to its rail by stub(net, x, y, side).
+
+    Series heads that meet on one side are joined in met1. The nets in local get no stub.
+    """
+    if row["flavour"] == "res":
+        width = row["res"]
+        segments = row["plan"]
+        for segment in segments:
+            res_segment(d, segment["x"] + shift, y_device, width, unit_length[width])
+        head_top = y_device + row["height"]
+        res_marker(d, shift, y_device, shift + row["width"], head_top)
+        for a, b in zip(segments, segments[1:]):
+            for side, y in (("top", head_top - HEAD), ("bottom", y_device)):
+                if a[side] == b[side]:
+                    d.box("met1", a["x"] + shift, y + 0.3, b["x"] + shift, y + HEAD - 0.3)
+        for net, x, side, _ in row["pins"]:
+            if net not in local:
+                stub(net, x + shift, head_top - 1.0 if side == "top" else y_device + 1.0, side)
+        return
+    for island in row["plan"]:
+        mos_row(d, island["x"] + shift, y_device, island["w"], island["l"], len(island["fingers"]), row["type"],
+                dummy=island["fingers"][0] == "D")
+    if row["flavour"].endswith("lvt"):
+        d.box("lvtn", shift - 0.18, y_device - 0.18, shift + row["width"] + 0.18, y_device + row["height"] + 0.18)
+    for net, x, side, (what, island) in row["pins"]:
+        if what == "gate":
+            stub(net, x + shift, y_device + island["w"] + 0.175, side)
+        else:
+            stub(net, x + shift, y_device + (island["w"] - 0.1 if side == "bottom" else 0.1), side)

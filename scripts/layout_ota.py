@@ -2,8 +2,8 @@
 
 import pathlib
 
-from drawing import (HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, block_devices, command, finish, mim_unit, mos_row,
-                     plan_islands, plan_units, res_marker, res_segment, snap, tap_ring, via1, via2)
+from drawing import (LEDGE, RING, STUB, TAB, Drawing, block_devices, command, draw_planned_row, finish,
+                     mim_unit, plan_mos_row, plan_resistor_row, snap, strapped_nets, tap_ring, via1, via2)
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_ota.spice"
 
@@ -82,53 +82,6 @@ CAP_BASE = 4.0
 TRACK_CLEAR = 2.0   # tracks stay 1.34 um off capm
 
 
-# MOS groups
-
-def plan_mos(group):
-    """Place the islands of a MOS group from x = 0 and list its pins."""
-    islands, group["width"], group["height"], group["flavour"] = plan_islands(
-        MOS, group["islands"], ISLAND_GAP, f"group {group['name']}")
-    group["plan"] = islands
-    pins = []
-    for island in islands:
-        pitch = SD + island["l"]
-        for k, net in enumerate(island["nets"]):
-            if island["fingers"][0] == "D":
-                continue
-            side = "bottom" if net in group["down"] else "top"
-            pins.append((net, island["x"] + k * pitch + SD / 2, side, ("sd", island)))
-        for k, device in enumerate(island["fingers"]):
-            if device != "D":
-                pins.append((MOS[device][5], island["x"] + k * pitch + SD + island["l"] / 2, "top", ("gate", island)))
-    for island in islands:
-        if island["fingers"][0] == "D":
-            pins.append((group["rail"], island["x"] + SD / 2, "bottom", ("sd", island)))
-    group["pins"] = pins
-    return group
-
-
-def draw_island(d, island, x0, y0, group):
-    return mos_row(d, x0, y0, island["w"], island["l"], len(island["fingers"]), group["type"],
-                   dummy=island["fingers"][0] == "D")
-
-
-# Resistor groups
-
-def plan_res(group):
-    width = group["res"]
-    segments = plan_units(RES[width], group["order"], width, RES_GAP)
-    group["plan"] = segments
-    group["width"] = len(segments) * (width + RES_GAP) - RES_GAP
-    group["height"] = UNIT_LENGTH[width] + 2 * HEAD
-    group["flavour"] = "res"
-    pins = []
-    for segment in segments:
-        pins.append((segment["top"], segment["x"], "top", "head"))
-        pins.append((segment["bottom"], segment["x"], "bottom", "head"))
-    group["pins"] = pins
-    return group
-
-
 # Capacitors
 
 def cap_column(y0):
@@ -167,7 +120,9 @@ def rail_order(nets, flip):
 
 
 def plan(group):
-    return plan_res(group) if "res" in group else plan_mos(group)
+    if "res" in group:
+        return plan_resistor_row(RES, UNIT_LENGTH, group, RES_GAP)
+    return plan_mos_row(MOS, group, ISLAND_GAP, f"group {group['name']}")
 
 
 def outer(group):
@@ -264,17 +219,7 @@ def place(d, groups, y, track_x, tracked, rails_at, flip):
     pins = [(net, x + group["shift"], side) for group in groups for net, x, side, _ in group["pins"]]
 
     # A net that joins only two neighbouring heads gets no rail.
-    local = set()
-    for group in groups:
-        if group["flavour"] != "res":
-            continue
-        pitch = group["res"] + RES_GAP
-        for net in {n for n, *_ in group["pins"]}:
-            spots = [(x, s) for n, x, s, _ in group["pins"] if n == net]
-            xs = sorted(x for x, _ in spots)
-            one_side = len({s for _, s in spots}) == 1
-            if net not in tracked and one_side and len(xs) == 2 and xs[1] - xs[0] < pitch * 1.5:
-                local.add(net)
+    local = set().union(*(strapped_nets(group, RES_GAP, tracked) for group in groups))
     bottom_nets = rail_order((p[0] for p in pins if p[2] == "bottom" and p[0] not in local), flip)
     top_nets = rail_order((p[0] for p in pins if p[2] == "top" and p[0] not in local), flip)
     for group in groups:
@@ -316,31 +261,7 @@ def place(d, groups, y, track_x, tracked, rails_at, flip):
 
     for group in groups:
         shift, y_device = group["shift"], group["y"]
-        if group["flavour"] == "res":
-            width = group["res"]
-            segments = group["plan"]
-            for segment in segments:
-                res_segment(d, segment["x"] + shift, y_device, width, UNIT_LENGTH[width])
-            head_top = y_device + group["height"]
-            res_marker(d, shift, y_device, shift + group["width"], head_top)
-            for a, b in zip(segments, segments[1:]):
-                for side, yy in (("top", head_top - HEAD), ("bottom", y_device)):
-                    if a[side] == b[side]:
-                        d.box("met1", a["x"] + shift, yy + 0.3, b["x"] + shift, yy + HEAD - 0.3)
-            for net, px, side, _ in group["pins"]:
-                if net not in local:
-                    stub(net, px + shift, head_top - 1.0 if side == "top" else y_device + 1.0, side)
-        else:
-            for island in group["plan"]:
-                draw_island(d, island, island["x"] + shift, y_device, group)
-            if group["flavour"].endswith("lvt"):
-                d.box("lvtn", shift - 0.18, y_device - 0.18, shift + group["width"] + 0.18,
-                      y_device + group["height"] + 0.18)
-            for net, px, side, (what, island) in group["pins"]:
-                if what == "gate":
-                    stub(net, px + shift, y_device + island["w"] + 0.175, side)
-                else:
-                    stub(net, px + shift, y_device + (island["w"] - 0.1 if side == "bottom" else 0.1), side)
+        draw_planned_row(d, group, shift, y_device, UNIT_LENGTH, stub, local)
 
         # draw the tap ring
         rx0, ry0, rx1, ry1 = group["ring"]

@@ -2,8 +2,8 @@
 
 import pathlib
 
-from drawing import (HEAD, LEDGE, RING, SD, STUB, TAB, Drawing, block_devices, command, finish, mim_unit, mos_row,
-                     plan_islands, plan_units, res_marker, res_segment, snap, tap_ring, via1, via2)
+from drawing import (LEDGE, RING, STUB, TAB, Drawing, block_devices, command, draw_planned_row, finish,
+                     mim_unit, plan_mos_row, plan_resistor_row, snap, strapped_nets, tap_ring, via1, via2)
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_vcm.spice"
 CELL = "bilrot_vcm"
@@ -98,46 +98,10 @@ def check_placement():
 check_placement()
 
 
-# MOS rows
-
-def plan_mos(row):
-    """Place the islands of a MOS row from x = 0 and list its pins as (net, x, side, (what, island))."""
-    islands, row["width"], row["height"], row["flavour"] = plan_islands(
-        MOS, row["islands"], ISLAND_GAP, f"row {row['name']}")
-    row["plan"] = islands
-    pins = []
-    for island in islands:
-        pitch = SD + island["l"]
-        if island["fingers"][0] == "D":
-            pins.append((row["rail"], island["x"] + SD / 2, "bottom", ("sd", island)))
-            continue
-        for k, net in enumerate(island["nets"]):
-            side = "bottom" if net in row["down"] else "top"
-            pins.append((net, island["x"] + k * pitch + SD / 2, side, ("sd", island)))
-        for k, device in enumerate(island["fingers"]):
-            pins.append((MOS[device][5], island["x"] + k * pitch + SD + island["l"] / 2, "top", ("gate", island)))
-    row["pins"] = pins
-    return row
-
-
-# Resistor rows
-
-def plan_res(row):
-    """Place the units of a resistor row from x = 0, each turned so that series neighbours meet on one side."""
-    width = row["res"]
-    segments = plan_units(RES[width], row["order"], width, RES_GAP)
-    row["plan"] = segments
-    row["width"] = len(segments) * (width + RES_GAP) - RES_GAP
-    row["height"] = UNIT_LENGTH[width] + 2 * HEAD
-    row["flavour"] = "res"
-    row["rail"] = "vss"
-    row["pins"] = [(segment[side], segment["x"], side, ("head", None))
-                   for segment in segments for side in ("top", "bottom")]
-    return row
-
-
 def plan(row):
-    return plan_res(dict(row)) if "res" in row else plan_mos(dict(row))
+    if "res" in row:
+        return {**plan_resistor_row(RES, UNIT_LENGTH, dict(row), RES_GAP), "rail": "vss"}
+    return plan_mos_row(MOS, dict(row), ISLAND_GAP, f"row {row['name']}")
 
 
 # Capacitors
@@ -185,15 +149,7 @@ def place_row(d, row, y, track_x, rails_at):
     pins = row["pins"]
 
     # leave out the rail of a net that joins only two neighbouring heads
-    local = set()
-    if row["flavour"] == "res":
-        pitch = row["res"] + RES_GAP
-        for net in {pin[0] for pin in pins}:
-            spots = [(x, side) for n, x, side, _ in pins if n == net]
-            xs = sorted(x for x, _ in spots)
-            one_side = len({side for _, side in spots}) == 1
-            if net not in track_x and one_side and len(xs) == 2 and xs[1] - xs[0] < 1.5 * pitch:
-                local.add(net)
+    local = strapped_nets(row, RES_GAP, track_x)
     bottom_nets = rail_order(net for net, _, side, _ in pins if side == "bottom" and net not in local)
     top_nets = rail_order(net for net, _, side, _ in pins if side == "top" and net not in local)
     if row["rail"] not in bottom_nets:
@@ -227,31 +183,7 @@ def place_row(d, row, y, track_x, rails_at):
         pin_x.setdefault((side, net), []).append(x)
 
     # draw the units and run their stubs
-    if row["flavour"] == "res":
-        width = row["res"]
-        segments = row["plan"]
-        for segment in segments:
-            res_segment(d, segment["x"] + shift, y_device, width, UNIT_LENGTH[width])
-        head_top = y_device + row["height"]
-        res_marker(d, shift, y_device, shift + row["width"], head_top)
-        for a, b in zip(segments, segments[1:]):
-            for side, yy in (("top", head_top - HEAD), ("bottom", y_device)):
-                if a[side] == b[side]:
-                    d.box("met1", a["x"] + shift, yy + 0.3, b["x"] + shift, yy + HEAD - 0.3)
-        for net, px, side, _ in pins:
-            if net not in local:
-                stub(net, px + shift, head_top - 1.0 if side == "top" else y_device + 1.0, side)
-    else:
-        for island in row["plan"]:
-            mos_row(d, island["x"] + shift, y_device, island["w"], island["l"], len(island["fingers"]),
-                    row["type"], dummy=island["fingers"][0] == "D")
-        if row["flavour"].endswith("lvt"):
-            d.box("lvtn", shift - 0.18, y_device - 0.18, shift + row["width"] + 0.18, y_device + row["height"] + 0.18)
-        for net, px, side, (what, island) in pins:
-            if what == "gate":
-                stub(net, px + shift, y_device + island["w"] + 0.175, side)
-            else:
-                stub(net, px + shift, y_device + (island["w"] - 0.1 if side == "bottom" else 0.1), side)
+    draw_planned_row(d, row, shift, y_device, UNIT_LENGTH, stub, local)
 
     # tie the ring down to its rail
     sides = []
