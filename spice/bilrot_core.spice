@@ -19,7 +19,7 @@ xvcm vcm vcm_fb ibv vdd vss bilrot_vcm
 + v(ib1)={vdd-1.17} v(ib2)={vdd-1.17} v(ibc)={vdd-1.12} v(ibv)={vdd-1.12}
 .ends bilrot_core_open
 
-* Everything but the summing amplifier
+* Everything but the summing amplifier and the vcm block
 .subckt bilrot_core_frame in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0
 + i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0 q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0
 + sum_p sum_n ib1 ib2 ibc ibv vdd vss
