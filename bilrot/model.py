@@ -214,7 +214,7 @@ def amplifier_deck(vdd, freqs, temp=None):
     """
     resistor, switch = feedback_leg()
     loads = core_wire_loads()
-    lines = [f"vsup vdd 0 dc {vdd}", "iref 0 iref dc 10u", "xbias iref ib1 ib2 ibc ibv vdd 0 bilrot_bias",
+    lines = [f"vsup vdd 0 dc {vdd}", "iref 0 iref dc 10u", "xbias iref ib1 ib2 ibc ibv 0 0 0 vdd 0 bilrot_bias",
              "xota inp inn out_p out_n vcm cm_sense cm_sense ib1 ib2 ibc vdd 0 bilrot_ota",
              "xvcm vcm vcm ibv vdd 0 bilrot_vcm",
              "vsig sig 0 dc 0 ac 1", "ecm cmref 0 vcm 0 1",

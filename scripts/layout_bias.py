@@ -7,8 +7,11 @@ from drawing import RING, SD, STUB, Drawing, command, finish, mos_row, read_sche
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "spice" / "bilrot_bias.spice"
 CELL = "bilrot_bias"
 
-# One NMOS row from left to right, the reference diode between its copies; "D" is a dummy on vss
-ORDER = ["D", "M2", "M3", "M1", "M4", "M5", "D"]
+# One NMOS row from left to right, the reference diode between its copies; "D" is a dummy on vss.
+# Each sink of the first amplifier and its copy for the second sit at the same distance on either side
+# of the diode, so a gradient along the row gives both amplifiers errors of the same size. ibv has no
+# copy and takes the far end.
+ORDER = ["D", "M5", "M4", "M3", "M2", "M1", "M6", "M7", "M8", "D"]
 RAIL_NET = "vss"
 
 # Drawing sizes in um

@@ -16,14 +16,15 @@ LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/comb
 WARM_NODES = """.ic v(vdd) = 1.62
 .ic v(i_mag_3) = 1.62
 .ic v(in_p) = 0.54
-.ic v(xdut.xopen.sum_p) = 0.54
-.ic v(xdut.xopen.xframe.xdaci.sign_b) = 1.62
-.ic v(xdut.xopen.xframe.xdacq.pos3_mid) = 0.41
-.ic v(xdut.xopen.xframe.xdacq.neg_0) = 0
-.ic v(xdut.xopen.xframe.xquad.off_2) = 1.62
-.ic v(xdut.xopen.xframe.xquad.hp_n2) = 0
-.ic v(xdut.xopen.xframe.xquad.lp_n2) = 0
-.ic v(xdut.xopen.xota.x2.x0.rb) = 0
+.ic v(xdut.xopen.xrot.sum_p) = 0.54
+.ic v(xdut.xopen.xrot.xdaci.sign_b) = 1.62
+.ic v(xdut.xopen.xrot.xdacq.pos3_mid) = 0.41
+.ic v(xdut.xopen.xrot.xdacq.neg_0) = 0
+.ic v(xdut.xopen.xquad.off_2) = 1.62
+.ic v(xdut.xopen.xquad.hp_n2) = 0
+.ic v(xdut.xopen.xquad.lp_n2) = 0
+.ic v(xdut.xopen.xrot.xota.x2.x0.rb) = 0
+.ic v(xdut.xopen.xrot.xota.tail) = 1.0
 """
 STEPPED = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 SWEEP_POINT = re.compile(r"^let ptsweep0 = (\S+)\nlet ptsweep1 = (\S+)$", re.M)
@@ -77,12 +78,12 @@ def test_trim_and_sweep_share_one_netlist(monkeypatch, tmp_path):
     assert "option temp=27" in texts["trim"] and "option temp" not in texts["phase"]
 
 
-def test_warm_start_leaves_out_held_and_code_set_nodes(monkeypatch, tmp_path):
+def test_warm_start_leaves_out_held_code_set_and_passive_nodes(monkeypatch, tmp_path):
     texts = captured_decks(monkeypatch, tmp_path)
     print("reading the nodesets that the warm start added to the phase deck")
     added = [line for line in texts["phase"].split(".control")[0].splitlines() if WARM_NODESET.match(line)]
-    assert added == [".nodeset v(in_p)=0.54", ".nodeset v(xdut.xopen.sum_p)=0.54",
-                     ".nodeset v(xdut.xopen.xframe.xquad.lp_n2)=0", ".nodeset v(xdut.xopen.xota.x2.x0.rb)=0"]
+    assert added == [".nodeset v(in_p)=0.54", ".nodeset v(xdut.xopen.xrot.sum_p)=0.54",
+                     ".nodeset v(xdut.xopen.xquad.lp_n2)=0", ".nodeset v(xdut.xopen.xrot.xota.tail)=1"]
     circuit = [text.split(".control")[0].split("\n", 1)[1] for text in (texts["phase_warm_check"], texts["phase"])]
     assert circuit[0] == circuit[1]
 
@@ -102,7 +103,7 @@ def test_decode_nodesets_follow_each_code(monkeypatch, tmp_path):
     control = texts["phase"].split(".control")[1].splitlines()
     assert control.count("reset") == 31
     assert netlist_part(texts["phase"]) == netlist_part(texts["trim"])
-    assert ".nodeset v(xdut.xopen.xframe.xdaci.off_3)={1.62*(1-code_i_mag_3)}" in texts["phase"]
+    assert ".nodeset v(xdut.xopen.xrot.xdaci.off_3)={1.62*(1-code_i_mag_3)}" in texts["phase"]
     # Code 9 has I sign 1, I magnitude 3 and Q magnitude 15
     block = control[control.index("alterparam code_i_sign=1"):]
     block = block[:block.index("reset") + 1]

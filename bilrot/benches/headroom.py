@@ -5,8 +5,8 @@ import re
 from bilrot import sim
 
 # Blocks whose every conducting transistor must be saturated, with their instance path in bilrot_core
-SATURATED_BLOCKS = {"bilrot_ota": "xdut.xopen.xota", "bilrot_vcm": "xdut.xopen.xvcm",
-                    "bilrot_bias": "xdut.xopen.xframe.xbias"}
+SATURATED_BLOCKS = {"bilrot_ota": "xdut.xopen.xrot.xota", "bilrot_vcm": "xdut.xopen.xvcm",
+                    "bilrot_bias": "xdut.xopen.xbias"}
 FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 CODES = (0, 8)
 
