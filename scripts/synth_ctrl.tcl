@@ -7,10 +7,21 @@ set liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky
 set output [file join $root build ctrl]
 file mkdir $output
 
+# Pick the top
+set top bilrot_ctrl
+if {[info exists ::env(CTRL_TOP)] && $::env(CTRL_TOP) ne ""} {
+  set top $::env(CTRL_TOP)
+}
+
 # Read the cells and the design
+# Every top is built from the single rotator's module, so its file is always read.
 read_liberty -lib $liberty
-read_verilog -sv -I [file join $root rtl] [file join $root rtl bilrot_ctrl.sv]
-synth -top bilrot_ctrl -flatten
+set sources [list [file join $root rtl bilrot_ctrl.sv]]
+if {$top ne "bilrot_ctrl"} {
+  lappend sources [file join $root rtl $top.sv]
+}
+read_verilog -sv -I [file join $root rtl] {*}$sources
+synth -top $top -flatten
 
 # Map to kit cells
 # The low-power cells carry extra supply pins that the flat netlist cannot
@@ -27,5 +38,5 @@ opt_clean
 # Report and write
 check -assert
 stat -liberty $liberty
-write_json [file join $output bilrot_ctrl.json]
-write_verilog -noattr [file join $output bilrot_ctrl.v]
+write_json [file join $output $top.json]
+write_verilog -noattr [file join $output $top.v]

@@ -13,10 +13,8 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-DESIGN = "bilrot_ctrl"
+DESIGNS = ["bilrot_ctrl", "bilrot_dual_ctrl"]
 PLATFORM = "sky130hd"
-CONFIG = ROOT / "flow" / DESIGN / "config.mk"
-SDC = ROOT / "flow" / DESIGN / "constraint.sdc"
 STA_SCRIPT = ROOT / "flow" / "sta.tcl"
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish", "drc"]
 CORNERS = ["slow", "fast"]
@@ -143,15 +141,23 @@ def run(command, log, work, settings, minutes):
         raise FlowError(f"{' '.join(map(str, command[:1] + command[-1:]))} exited with {code}; see {log}")
 
 
-def make(work, settings, *targets):
-    return ["make", "-f", str(Path(settings["FLOW_HOME"]) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+def config(design):
+    return ROOT / "flow" / design / "config.mk"
+
+
+def constraints(design):
+    return ROOT / "flow" / design / "constraint.sdc"
+
+
+def make(work, settings, design, *targets):
+    return ["make", "-f", str(Path(settings["FLOW_HOME"]) / "Makefile"), f"DESIGN_CONFIG={config(design)}",
             f"WORK_HOME={work}", f"NUM_CORES={CORES}", *targets]
 
 
-def flow_variables(work, settings, names):
+def flow_variables(work, settings, design, names):
     """Variables as the flow's Makefile sees them with this design's configuration."""
     try:
-        done = subprocess.run(make(work, settings, "-s", *[f"print-{name}" for name in names]), cwd=work,
+        done = subprocess.run(make(work, settings, design, "-s", *[f"print-{name}" for name in names]), cwd=work,
                               env=settings, capture_output=True, text=True, timeout=120)
     except subprocess.TimeoutExpired:
         raise FlowError("the flow's Makefile did not print its variables within 2 minutes") from None
@@ -161,7 +167,7 @@ def flow_variables(work, settings, names):
     return {name: found[name].split() for name in names}
 
 
-def time_corner(corner, libraries, results, work, settings):
+def time_corner(design, corner, libraries, results, work, settings):
     report = work / f"sta_{corner}.rpt"
     if not libraries:
         raise FlowError(f"the flow has no {corner.upper()}_LIB_FILES")
@@ -169,7 +175,8 @@ def time_corner(corner, libraries, results, work, settings):
         if not Path(library).is_file():
             raise FlowError(f"the {corner} Liberty file {library} is missing")
     settings = settings | {"FLOW_LIBERTY": " ".join(libraries), "FLOW_NETLIST": str(results / "6_final.v"),
-                           "FLOW_SPEF": str(results / "6_final.spef"), "FLOW_SDC": str(SDC), "FLOW_DESIGN": DESIGN}
+                           "FLOW_SPEF": str(results / "6_final.spef"), "FLOW_SDC": str(constraints(design)),
+                           "FLOW_DESIGN": design}
     for name in ("6_final.v", "6_final.spef"):
         read(results / name)
     run(["sta", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], report, work, settings, STA_MINUTES)
@@ -180,11 +187,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder for the flow (default: $SIGNOFF_DIR)")
-    work = parser.parse_args().work
+    parser.add_argument("--design", choices=DESIGNS, default=DESIGNS[0], help="top of the control logic")
+    arguments = parser.parse_args()
+    design, work = arguments.design, arguments.work
     if work is None:
         raise FlowError("give --work, or run under signoff, which sets SIGNOFF_DIR")
     work = work.resolve()
     settings = environment()
+    for path in (config(design), constraints(design)):
+        read(path)
 
     # Start from an empty run folder
     work.mkdir(parents=True, exist_ok=True)
@@ -192,10 +203,10 @@ def main():
         shutil.rmtree(work / name, ignore_errors=True)
     for old in [*work.glob("make_*.log"), *work.glob("sta_*.rpt")]:
         old.unlink()
-    logs = work / "logs" / PLATFORM / DESIGN / "base"
-    reports = work / "reports" / PLATFORM / DESIGN / "base"
-    results = work / "results" / PLATFORM / DESIGN / "base"
-    print(f"flow: {DESIGN} on {PLATFORM} in {work}", flush=True)
+    logs = work / "logs" / PLATFORM / design / "base"
+    reports = work / "reports" / PLATFORM / design / "base"
+    results = work / "results" / PLATFORM / design / "base"
+    print(f"flow: {design} on {PLATFORM} in {work}", flush=True)
 
     # Run the stock flow
     # The flow's own lvs target fails as installed, so the routed logic gets
@@ -203,7 +214,7 @@ def main():
     started = time.monotonic()
     for stage in STAGES:
         begun = time.monotonic()
-        run(make(work, settings, stage), work / f"make_{stage}.log", work, settings, STAGE_MINUTES)
+        run(make(work, settings, design, stage), work / f"make_{stage}.log", work, settings, STAGE_MINUTES)
         print(f"flow: {stage} done in {time.monotonic() - begun:.0f} s", flush=True)
     print(f"flow: the flow took {time.monotonic() - started:.0f} s", flush=True)
 
@@ -217,7 +228,7 @@ def main():
     except (ValueError, KeyError) as error:
         raise FlowError(f"6_report.json has no usable area and cell counts ({error})") from None
     print(f"flow: routed netlist {synthesised.relative_to(work)}, the flow's own Yosys synthesis of "
-          f"rtl/{DESIGN}.sv with {cell_count(read(synthesised))} cells", flush=True)
+          f"rtl/{design}.sv with {cell_count(read(synthesised))} cells", flush=True)
     print(f"flow: die {die:g} um2 with {cells - taps} logic cells and {taps} tap cells placed", flush=True)
 
     # Count violations
@@ -229,13 +240,14 @@ def main():
           f"(the platform's back-end and grid deck on 6_final.gds), {antennas} antenna nets", flush=True)
 
     # Time each corner alone
-    variables = flow_variables(work, settings, ["CORNERS"] + [f"{corner.upper()}_LIB_FILES" for corner in CORNERS])
+    variables = flow_variables(work, settings, design,
+                               ["CORNERS"] + [f"{corner.upper()}_LIB_FILES" for corner in CORNERS])
     if sorted(variables["CORNERS"]) != sorted(CORNERS):
         raise FlowError(f"the flow's CORNERS are {variables['CORNERS']}, not {CORNERS}")
     setup, hold = {}, {}
     for corner in CORNERS:
-        setup[corner], hold[corner] = time_corner(corner, variables[f"{corner.upper()}_LIB_FILES"], results, work,
-                                                  settings)
+        setup[corner], hold[corner] = time_corner(design, corner, variables[f"{corner.upper()}_LIB_FILES"], results,
+                                                  work, settings)
         print(f"flow: {corner} corner, setup slack {setup[corner]:.4f} ns, hold slack {hold[corner]:.4f} ns",
               flush=True)
     setup_corner, setup_slack = worst_of(setup)

@@ -6,25 +6,8 @@ module bilrot_ctrl_reset_tb;
 
   `include "bilrot_ctrl_bench.svh"
 
-  // Count unknown output bits, then compare the known ones
   task automatic check(input int code, input string what);
-    int unknown = 0;
-    for (int bit_index = 0; bit_index < 10; bit_index++)
-      if ($isunknown(weights[bit_index]))
-        unknown++;
-    if (unknown > 0) begin
-      unknown_outputs += unknown;
-      $display("FAIL %s: outputs %b have %0d unknown bits", what, weights, unknown);
-    end else if (weights !== expected[code]) begin
-      failures++;
-      $display("FAIL %s: outputs %b, expected %b for code %0d", what, weights, expected[code], code);
-    end else begin
-      $display("pass %s: outputs %b", what, weights);
-    end
-    if (dut.code !== code[4:0]) begin
-      failures++;
-      $display("FAIL %s: code register %b, expected %0d", what, dut.code, code);
-    end
+    check_rotator("", weights, dut.code, code, what);
   endtask
 
   initial begin
