@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 
 PACKAGES := pytest matplotlib gdstk
 CONFIGS := signoff/bilrot_quad.toml signoff/bilrot_dac.toml signoff/bilrot_bias.toml signoff/bilrot_vcm.toml \
-           signoff/bilrot_ota.toml signoff/bilrot.toml signoff/bilrot_crossed.toml
+           signoff/bilrot_ota.toml signoff/bilrot.toml signoff/bilrot_crossed.toml signoff/bilrot_dual.toml
 
 .PHONY: all packages test signoff check main clean
 

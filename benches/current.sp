@@ -2,7 +2,7 @@ bilrot supply current
 .include ../spice/bilrot_core.spice
 .include source.spice
 .include pins.spice
-.include nodeset.spice
+.include output.spice
 .options klu
 .param sigpk=0.05
 vsup vdd 0 dc {vdd}

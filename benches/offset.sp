@@ -2,7 +2,7 @@ bilrot amplifier offset
 .include ../spice/bilrot_core.spice
 .include source.spice
 .include pins.spice
-.include nodeset.spice
+.include output.spice
 .options klu
 vsup vdd 0 dc {vdd}
 xdut in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0 i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0

@@ -1,4 +1,4 @@
-* Bilrot bench source, reference and loads
+* Bilrot bench source and reference
 * The driver takes its common mode from vcm without loading it, and sits cmoff away from it.
 * A bench can step that offset by +cmstep at cmt1 and to -cmstep at cmt2.
 
@@ -12,5 +12,3 @@ esrcp src_p cmref sig 0 0.5
 esrcn src_n cmref sig 0 -0.5
 rsrcp src_p in_p 500
 rsrcn src_n in_n 500
-cloadp out_p 0 2p
-cloadn out_n 0 2p

@@ -9,7 +9,7 @@ bilrot differential loop gain
 .include ../spice/bilrot_vcm.spice
 .include source.spice
 .include pins.spice
-.include nodeset.spice
+.include output.spice
 vsup vdd 0 dc {vdd}
 xdut in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0 i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0
 + q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0 sum_p sum_n ota_inp ota_inn vcm cm_sense cm_sense vdd 0 bilrot_core_open

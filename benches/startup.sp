@@ -12,6 +12,8 @@ bilrot start-up
 vsup vdd 0 pwl(0 0 {tramp} {vdd} 1 {vdd})
 xdut in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0 i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0
 + q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0 vdd 0 bilrot_core
+cloadp out_p 0 2p
+cloadn out_n 0 2p
 vhold hctl 0 pwl(0 {hold} {tramp+2u} {hold} {tramp+2.001u} 0)
 sholdp out_p vdd hctl 0 holdsw
 sholdn out_n vdd hctl 0 holdsw

@@ -4,7 +4,7 @@ bilrot vcm against the input common mode
 .include ../spice/bilrot_core.spice
 .include source.spice
 .include pins.spice
-.include nodeset.spice
+.include output.spice
 * Sparse, not KLU: with KLU and the network of short resistor units the ff_cold operating point
 * fell back to a transient; Sparse finds it by dynamic gmin stepping.
 .param im3=0 im2=0 im1=0 im0=0 qm3=1 qm2=1 qm1=1 qm0=1

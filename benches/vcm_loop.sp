@@ -4,7 +4,7 @@ bilrot vcm buffer loop gain
 .include ../spice/bilrot_core.spice
 .include source.spice
 .include pins.spice
-.include nodeset.spice
+.include output.spice
 vsup vdd 0 dc {vdd}
 xdut in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0 i_sign i_mag_3 i_mag_2 i_mag_1 i_mag_0
 + q_sign q_mag_3 q_mag_2 q_mag_1 q_mag_0 sum_p sum_n sum_p sum_n vcm_fb cm_sense cm_sense vdd 0 bilrot_core_open

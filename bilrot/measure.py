@@ -100,6 +100,13 @@ def rms_phase_error(phases_deg, codes=None):
     return float(np.sqrt(np.mean((errors - errors.mean()) ** 2)))
 
 
+def phase_move_deg(phases_deg):
+    """Return the peak-to-peak of phases that should stay put, each taken against the first."""
+    phases = _array(phases_deg, "phases")
+    moves = wrap_deg(phases - phases[0]) if phases.size > 1 else np.zeros(1)
+    return float(np.max(moves) - np.min(moves))
+
+
 def gain_spread_db(gains, codes=None):
     """Return the peak-to-peak of 20 log10 |H|, over all 32 codes or the codes listed."""
     data = _array(gains, "gains", None if codes is not None else CODES, dtype=complex)

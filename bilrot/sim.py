@@ -61,14 +61,14 @@ class Conditions:
                    Path(os.environ["SIGNOFF_NETLIST"]))
 
 
-def code_levels(code, vdd):
-    """Pin voltages of the weight inputs for one phase code."""
+def code_levels(code, vdd, prefix=""):
+    """Pin voltages of the weight inputs for one phase code, the pin names after prefix."""
     i_sign, i_mag, q_sign, q_mag = weights.encode(code)
     pins = {"i_sign": i_sign, "q_sign": q_sign}
     for bit in range(4):
         pins[f"i_mag_{bit}"] = (i_mag >> bit) & 1
         pins[f"q_mag_{bit}"] = (q_mag >> bit) & 1
-    return {name: vdd * level for name, level in pins.items()}
+    return {prefix + name: vdd * level for name, level in pins.items()}
 
 
 def trim_levels(code, vdd):
@@ -94,7 +94,7 @@ def static_circuit(vdd, cm_offset=0.0, signal=f"dc 0 ac 1 sin(0 0.05 {FREQ:g})")
     return lines
 
 
-def surroundings(vdd, device, signal, cm_offset):
+def surroundings(vdd, device, signal, cm_offset, outputs=("out",)):
     """Supply, reference, a source that takes its common mode from vcm without loading it, and the loads."""
     return [
         f"vsup vdd 0 dc {vdd}",
@@ -108,57 +108,69 @@ def surroundings(vdd, device, signal, cm_offset):
         "rsrcp src_p in_p 500",
         "rsrcn src_n in_n 500",
         device,
-        "cloadp out_p 0 2p",
-        "cloadn out_n 0 2p",
-        nodeset(vdd),
+        *(f"cload{output}{side} {output}_{side} 0 2p" for output in outputs for side in "pn"),
+        nodeset(vdd, outputs),
     ]
 
 
-def nodeset(vdd):
+def nodeset(vdd, outputs=("out",)):
     """A first guess at the common mode, without which every operating point falls back to gmin and source stepping."""
-    return ".nodeset " + " ".join(f"v({node})={vdd / 3:.4g}" for node in ("vcm", "out_p", "out_n"))
+    nodes = ["vcm", *(f"{output}_{side}" for output in outputs for side in "pn")]
+    return ".nodeset " + " ".join(f"v({node})={vdd / 3:.4g}" for node in nodes)
 
 
-def alter_code(code, vdd):
-    return [f"alter v{pin} dc={level:.4g}" for pin, level in code_levels(code, vdd).items()]
+def alter_code(code, vdd, prefix=""):
+    return [f"alter v{pin} dc={level:.4g}" for pin, level in code_levels(code, vdd, prefix).items()]
 
 
 def alter_trim(code, vdd):
     return [f"alter v{pin} dc={level:.4g}" for pin, level in trim_levels(code, vdd).items()]
 
 
-def code_parameters(code):
+def code_parameters(code, prefix=""):
     """The bits of one phase code as parameters of the decode nodesets."""
     i_sign, i_mag, q_sign, q_mag = weights.encode(code)
-    values = {"code_i_sign": i_sign, "code_q_sign": q_sign}
+    values = {f"code_{prefix}i_sign": i_sign, f"code_{prefix}q_sign": q_sign}
     for bit in range(4):
-        values[f"code_i_mag_{bit}"] = (i_mag >> bit) & 1
-        values[f"code_q_mag_{bit}"] = (q_mag >> bit) & 1
+        values[f"code_{prefix}i_mag_{bit}"] = (i_mag >> bit) & 1
+        values[f"code_{prefix}q_mag_{bit}"] = (q_mag >> bit) & 1
     return values
 
 
-DAC = "xdut.xopen.xframe.xdac"
+# Each rotator of a core as (pin prefix, instance path). A block of a core with several rotators
+# carries a tuple of codes, one for each.
+SINGLE = (("", "xdut.xopen.xrot"),)
 
 
-def decode_nodesets(code, vdd):
-    """Nodesets on the decode outputs of both weight DACs, as expressions of the code's bits.
+def rotator_codes(code, rotators):
+    codes = code if isinstance(code, tuple) else (code,)
+    if len(codes) != len(rotators):
+        raise SimulationError(f"codes {codes!r} do not match {len(rotators)} rotators")
+    return zip(codes, rotators)
+
+
+def decode_nodesets(code, vdd, rotators=SINGLE):
+    """Nodesets on the decode outputs of every weight DAC, as expressions of the code's bits.
 
     In each DAC, off_k = not mag_k, pos_k = mag_k and not sign, neg_k = mag_k and sign, sign_b = not sign.
     ngspice evaluates the expressions when it reads the deck, so alterparam and reset move them to another code.
     """
-    lines = [".param " + " ".join(f"{name}={value}" for name, value in code_parameters(code).items())]
-    for side in "iq":
-        sign = f"code_{side}_sign"
-        levels = {"sign_b": f"1-{sign}"}
-        for bit in range(4):
-            mag = f"code_{side}_mag_{bit}"
-            levels |= {f"off_{bit}": f"1-{mag}", f"pos_{bit}": f"{mag}*(1-{sign})", f"neg_{bit}": f"{mag}*{sign}"}
-        lines += [f".nodeset v({DAC}{side}.{net})={{{vdd:.4g}*({level})}}" for net, level in levels.items()]
+    lines = []
+    for own, (prefix, path) in rotator_codes(code, rotators):
+        lines.append(".param " + " ".join(f"{name}={value}" for name, value in code_parameters(own, prefix).items()))
+        for side in "iq":
+            sign = f"code_{prefix}{side}_sign"
+            levels = {"sign_b": f"1-{sign}"}
+            for bit in range(4):
+                mag = f"code_{prefix}{side}_mag_{bit}"
+                levels |= {f"off_{bit}": f"1-{mag}", f"pos_{bit}": f"{mag}*(1-{sign})", f"neg_{bit}": f"{mag}*{sign}"}
+            lines += [f".nodeset v({path}.xdac{side}.{net})={{{vdd:.4g}*({level})}}" for net, level in levels.items()]
     return lines
 
 
-def alter_parameters(code):
-    return [f"alterparam {name}={value}" for name, value in code_parameters(code).items()]
+def alter_parameters(code, rotators=SINGLE):
+    return [f"alterparam {name}={value}" for own, (prefix, _) in rotator_codes(code, rotators)
+            for name, value in code_parameters(own, prefix).items()]
 
 
 DEFAULT_OPTIONS = "reltol=1e-4 klu"
@@ -224,18 +236,34 @@ def stepped_points(output):
     return starts - min(len(STEP_START_SOURCE.findall(output)), len(GMIN_FAILED.findall(output)))
 
 
-def warm_nodesets(node_text, circuit):
-    """Nodesets at a solved operating point, for every node that neither a source of the bench holds nor the code sets.
+# Nodes left to Newton: the inner nodes of kit resistors. While nodesets hold, ngspice walks the whole
+# node list for each of them at every iteration, so a nodeset costs time in proportion to the circuit.
+# These nodes hang between two resistor terminals and settle in the first iterations without one. On
+# the extracted netlist of two rotators one operating point took 4.0 s with all 796 nodesets and 2.1 s
+# with the 402 left here, both in 16 iterations. The network's nodes and the DACs' leg nodes keep
+# theirs: without the network's, the operating point at ff_cold fell back to gmin stepping (1,271
+# iterations against 18), and without the DACs' so did the one at tt under KLU (548 against 16).
+LEFT_TO_NEWTON = re.compile(r"\.r[a-z]*$")
 
-    A node between voltage sources alone has no diagonal element, and with KLU a nodeset there aborts the run.
+# With Sparse each nodeset costs more again, because the solver finds a node's matrix elements by
+# walking lists. The .noise runs, which ngspice refuses with KLU, converged in the same iterations
+# without the DACs' nodesets, four points of two rotators at ss_hot in 9.6 s against 23.5 s with them.
+LEFT_TO_NEWTON_SPARSE = re.compile(r"\.xdac[iq]\.|\.r[a-z]*$")
+
+
+def warm_nodesets(node_text, circuit, left=LEFT_TO_NEWTON):
+    """Nodesets at a solved operating point, for the nodes that hold the analog operating point.
+
+    A node that a source of the bench holds or that the code sets gets none. A node between voltage
+    sources alone has no diagonal element, and with KLU a nodeset there aborts the run.
     """
     held = {node.lower() for line in circuit if (found := SOURCE.match(line)) for node in found.groups()}
     found = [(node, float(value)) for node, value in WARM_NODE.findall(node_text)]
     return [f".nodeset v({node})={value:.6g}" for node, value in found
-            if node.lower() not in held and not FOLLOWS_CODE.search(node)]
+            if node.lower() not in held and not FOLLOWS_CODE.search(node) and not left.search(node)]
 
 
-def warm_start(conditions, name, circuit, setup, blocks, vdd, options=DEFAULT_OPTIONS):
+def warm_start(conditions, name, circuit, setup, blocks, vdd, options=DEFAULT_OPTIONS, rotators=SINGLE):
     """Nodesets at the solved operating point of the first state, and the control lines that use them.
 
     blocks is a list of (phase code, control lines), and each block sets its own code's pins before its
@@ -267,7 +295,7 @@ def warm_start(conditions, name, circuit, setup, blocks, vdd, options=DEFAULT_OP
         deck(conditions, f"{name} warm start", circuit, prefix + ["op", f"wrnodev {nodes}"], options))
     if not nodes.exists():
         raise SimulationError(f"{name}_warm: ngspice wrote no node voltages")
-    kept = warm_nodesets(nodes.read_text(), circuit)
+    kept = warm_nodesets(nodes.read_text(), circuit, LEFT_TO_NEWTON if "klu" in options else LEFT_TO_NEWTON_SPARSE)
     if not any(".nodeset v(xdut." in line for line in kept):
         raise SimulationError(f"{name}_warm: no inner node of the core in {nodes}")
 
@@ -279,13 +307,13 @@ def warm_start(conditions, name, circuit, setup, blocks, vdd, options=DEFAULT_OP
         return warmed, plain
 
     # Add the decode nodesets, reset to each block's code
-    following = [*warmed, *decode_nodesets(blocks[0][0], vdd)]
+    following = [*warmed, *decode_nodesets(blocks[0][0], vdd, rotators)]
     check = run(conditions, f"{name}_code_check", deck(conditions, f"{name} code nodeset check", following, prefix + ["op"],
                                                        options))
     if not stepped_points(check):
         control = [*setup, *blocks[0][1]]
         for code, lines in blocks[1:]:
-            control += [*alter_parameters(code), "reset", *setup, *lines]
+            control += [*alter_parameters(code, rotators), "reset", *setup, *lines]
         print(f"warm start of {name}: {len(kept)} nodesets and the decode nodesets of each code, "
               f"{len(blocks) - 1} resets", flush=True)
         return following, control
@@ -311,8 +339,8 @@ def echo_point(tag, *expressions):
     return lines + ["echo POINT " + tag + " " + " ".join(f"$&{name}" for name in names)]
 
 
-LEG = "xdut.xopen.xframe.xrfp1"
-SWITCH = "xdut.xopen.xframe.xmfp1"
+LEG = "xdut.xopen.xrot.xrfp1"
+SWITCH = "xdut.xopen.xrot.xmfp1"
 
 
 def leg_probe():
@@ -391,10 +419,10 @@ def measure_trim(conditions, cm_offset=0.0):
     return pick_trim(h0, h8, "trim")
 
 
-def pick_trim(h0, h8, label):
+def pick_trim(h0, h8, label, rotators=1):
     """The trim procedure on the responses of codes 0 and 8 at the middle trim code, as (code, position)."""
     records = [trim.Record(code, TRIM_MID, abs(h), math.degrees(cmath.phase(h))) for code, h in ((0, h0), (8, h8))]
-    position = trim.trim_position(records, phase_offset_deg=AMPLIFIER_PHASE_DEG)
+    position = trim.trim_position(records, phase_offset_deg=AMPLIFIER_PHASE_DEG, rotators=rotators)
     code = trim.code_for_position(position)
     print(f"{label}: |H8|/|H0| = {abs(h8) / abs(h0):.4f}, position {position:.2f}, code {code}", flush=True)
     return code, position

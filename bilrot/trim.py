@@ -129,8 +129,12 @@ def trim_loss(errors, pick):
     return values[pick] - min(values.values())
 
 
-def trim_position(records, *, phase_offset_deg=PHASE_OFFSET_DEG, tol_deg=PHASE_TOL_DEG):
-    """Unrounded trim position from the code 0 and code 8 records taken at trim code 8."""
+def trim_position(records, *, phase_offset_deg=PHASE_OFFSET_DEG, tol_deg=PHASE_TOL_DEG, rotators=1):
+    """Unrounded trim position from the code 0 and code 8 records taken at trim code 8.
+
+    Each rotator on the network loads I and Q with one DAC's conductance, about 1/R, so the I lowpass
+    is 1/(1 + rotators + j ratio) at the measured ratio.
+    """
     phase_offset_deg = _finite(phase_offset_deg, "phase_offset_deg")
     tol_deg = _finite(tol_deg, "tol_deg")
     if tol_deg <= 0.0:
@@ -151,8 +155,10 @@ def trim_position(records, *, phase_offset_deg=PHASE_OFFSET_DEG, tol_deg=PHASE_T
     # Check the code 0 phase against the lowpass the ratio implies
     # Two records cannot show a scale error common to both, but an error on one
     # amplitude moves the ratio away from the measured lowpass phase.
+    if isinstance(rotators, bool) or not isinstance(rotators, int) or rotators < 1:
+        raise TrimError(f"rotators must be a whole number of at least 1, got {rotators!r}")
     ratio = amplitude_8 / amplitude_0
-    expected = -math.degrees(math.atan(ratio / 2.0)) + phase_offset_deg
+    expected = -math.degrees(math.atan(ratio / (1.0 + rotators))) + phase_offset_deg
     deviation = wrap_deg(phase_0 - expected)
     if abs(deviation) > tol_deg:
         raise TrimError(
@@ -163,6 +169,7 @@ def trim_position(records, *, phase_offset_deg=PHASE_OFFSET_DEG, tol_deg=PHASE_T
     return position_for_ratio(ratio)
 
 
-def pick_code(records, *, phase_offset_deg=PHASE_OFFSET_DEG, tol_deg=PHASE_TOL_DEG):
+def pick_code(records, *, phase_offset_deg=PHASE_OFFSET_DEG, tol_deg=PHASE_TOL_DEG, rotators=1):
     """Return the trim code from the code 0 and code 8 records taken at trim code 8."""
-    return code_for_position(trim_position(records, phase_offset_deg=phase_offset_deg, tol_deg=tol_deg))
+    return code_for_position(trim_position(records, phase_offset_deg=phase_offset_deg, tol_deg=tol_deg,
+                                           rotators=rotators))

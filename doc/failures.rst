@@ -700,3 +700,67 @@ Cause: the dummy load's output has no net, and ``get_nets -of_objects`` returns 
 it instead of an empty list.
 
 Fix: flow/sta.tcl refuses only unannotated drivers that have a net.
+
+Trim check refused two rotators on one network
+----------------------------------------------
+
+The first phase run of two rotators stopped in the trim procedure: the phase of code 0 was -47.6 deg
+where the measured ratio of 1.036 predicted -57.3 deg, 9.7 deg off against a tolerance of 6 deg
+(phase bench of signoff/bilrot_dual.toml at tt, on the schematic).
+
+Cause: the check predicted the I lowpass as 1/(2 + j ratio), in which the 2 is the network's own
+conductance plus one DAC's. With a second DAC on each of I and Q it is 1/(3 + j ratio), so the
+lowpass lags by about 8 deg less at the same ratio.
+
+Fix: the trim procedure takes the number of rotators on the network (bilrot/trim.py) and the benches
+of two rotators pass 2. The ratio and the trim position are unchanged. A unit test picks every
+two-rotator die with the two-rotator lowpass and refuses it with the single one's.
+
+Nodesets that cost more than they saved
+---------------------------------------
+
+On the schematic of two rotators, six operating points took 21.4 CPU s in 133 Newton iterations, of
+which 20.6 s was spent loading the matrix. Without any nodesets the same six points took 16.2 s in
+4,192 iterations of gmin stepping (design runs on the phase bench's deck at tt).
+
+Cause: the warm start set a nodeset on every node that the code does not set, 762 of them. While
+nodesets hold, ngspice walks the whole node list for each of them at every iteration, so their cost
+grows with the square of the circuit, about 0.15 s an iteration here.
+
+Fix: the inner nodes of kit resistors get no nodeset and settle by Newton in the first iterations.
+On the extracted netlist of two rotators one operating point then took 2.1 s instead of 4.0 s, in the
+same 16 iterations. Dropping more was tried and undone. Without the DACs' leg nodes Newton fell into
+gmin stepping at tt (548 iterations), because an off switch leaves a leg node almost floating, and
+without the network's nodes it did so at ff_cold (1,271 iterations against 18). The .noise runs, which
+use the Sparse solver, also leave out the DACs' nodes, because Sparse finds a node's matrix elements by
+walking lists and each nodeset costs more there (four points at ss_hot in 9.6 s against 23.5 s).
+
+Main function with both rotators stepping at once
+-------------------------------------------------
+
+The first main-function transient of two rotators loaded both registers in every segment, b a
+quarter turn behind a (b = a + 24). Output a read 2.54 deg rms against the row's 2.5 deg, while b
+read 0.65 deg (the first cut of the main bench of signoff/bilrot_dual.toml at tt, extracted blocks).
+
+Cause: two causes add here. Output a's phase moves with b's code by the cross-talk of the isolation
+rows (about 2.5 deg peak to peak at tt), and with b tied to a's code that move lands on a's codes as
+an error of its own, which depends on the pairing. The reading of each segment also overlapped the
+next load, which the next failure describes and which reached a more than b.
+
+Fix: the bench steps a through its eight codes with b held at code 0 and then b with a held, as the
+phase rows do, and the cross-talk is judged by the isolation rows. With the overlap mended as well,
+both outputs read 0.36 deg at tt.
+
+Main-function reading overlapped the next load
+----------------------------------------------
+
+With both rotators stepping in turn, output a read 1.81 deg rms over its eight codes against 0.69
+deg from .ac, while b read 0.51 deg (main bench of signoff/bilrot_dual.toml at tt, extracted blocks).
+Read over single periods inside the same segments, a's phase agreed with .ac within 0.1 deg.
+
+Cause: the logic windows sat before each segment, and the weights moved 25 ns (one register) or 85
+ns (a's register, ahead of b's) before the previous segment's reading of two whole periods ended. The
+single rotator's main benches carried the 25 ns overlap too.
+
+Fix: each register's window now sits at the start of its segment, so the weights move 35 ns (a) and
+95 ns (b) into the segment and the reading starts 500 ns into it.

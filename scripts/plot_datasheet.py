@@ -15,6 +15,8 @@ from bilrot import measure
 ROOT = Path(__file__).resolve().parent.parent
 CODE_LINE = re.compile(r"^code\s+(\d+): phase\s+(\S+) deg, gain\s+(\S+) dB$", re.M)
 NOISE_LINE = re.compile(r"^code\s+(\d+):\s+(\S+) nV/rtHz$", re.M)
+DUAL_LINE = re.compile(r"^output ([ab]) code\s+(\d+): phase\s+(\S+) deg, gain\s+(\S+) dB, "
+                       r"with [ab] at code\s+\d+: phase\s+(\S+) deg$", re.M)
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
@@ -40,6 +42,20 @@ def read_loop(path):
     return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
 
 
+def finish_pair(figure, top, bottom, lower_label, code_label, title, output, columns=3):
+    """Label a phase error panel over a second panel, and write the figure."""
+    top.set_ylabel("phase error, deg")
+    top.grid(True, alpha=0.3)
+    top.legend(fontsize=8 if columns <= 3 else 7, ncol=columns)
+    bottom.set_ylabel(lower_label)
+    bottom.set_xlabel(code_label)
+    bottom.grid(True, alpha=0.3)
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"wrote {output}")
+
+
 def plot_phase(runs, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     for corner in CORNERS:
@@ -51,17 +67,8 @@ def plot_phase(runs, out):
         top.plot(range(32), [error - mean for error in errors], marker="o", markersize=3, label=corner)
         gains = [row[2] for row in rows]
         bottom.plot(range(32), [gain - max(gains) for gain in gains], marker="o", markersize=3, label=corner)
-    top.set_ylabel("phase error, deg")
-    top.grid(True, alpha=0.3)
-    top.legend(fontsize=8, ncol=3)
-    bottom.set_ylabel("gain below the largest, dB")
-    bottom.set_xlabel("phase code")
-    bottom.grid(True, alpha=0.3)
-    figure.suptitle("Bilrot after trim, five extracted blocks, phase bench at 2 MHz", fontsize=10)
-    figure.tight_layout()
-    output = out / "phase_error.png"
-    figure.savefig(output, dpi=90)
-    print(f"wrote {output}")
+    finish_pair(figure, top, bottom, "gain below the largest, dB", "phase code",
+                "Bilrot after trim, five extracted blocks, phase bench at 2 MHz", out / "phase_error.png")
 
 
 def plot_noise(runs, out):
@@ -105,9 +112,44 @@ def plot_loop(runs, out):
     print(f"wrote {output}")
 
 
+def read_dual(log):
+    """Each output's own phases and the other output's phases while it steps, as {output: (own, other)}."""
+    found = {"a": ([], []), "b": ([], [])}
+    for output, code, phase, _, other in DUAL_LINE.findall(log.read_text()):
+        if int(code) != len(found[output][0]):
+            raise SystemExit(f"{log} lists output {output}'s codes out of order")
+        found[output][0].append(float(phase))
+        found[output][1].append(float(other))
+    if any(len(own) != 32 for own, _ in found.values()):
+        raise SystemExit(f"{log} does not hold the 32 codes of both outputs")
+    return found
+
+
+def plot_dual(runs, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+    for index, corner in enumerate(CORNERS):
+        log = runs / "phase" / corner / "command.log"
+        print(f"reading {log}")
+        colour = f"C{index}"
+        for output, (own, other) in read_dual(log).items():
+            style = "-" if output == "a" else "--"
+            errors = measure.phase_errors(own)
+            mean = sum(errors) / len(errors)
+            top.plot(range(32), [error - mean for error in errors], style, color=colour, marker="o", markersize=2,
+                     label=f"{corner}, {output}")
+            moves = measure.wrap_deg([phase - other[0] for phase in other])
+            held = "b" if output == "a" else "a"
+            bottom.plot(range(32), moves, style, color=colour, label=f"{corner}, {held} held")
+    finish_pair(figure, top, bottom, "held output's phase move, deg", "code of the stepping rotator",
+                "Two rotators after trim, each stepping with the other at code 0, extracted blocks",
+                out / "dual_phase_error.png", columns=5)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default="build/signoff/bilrot/spec", help="folder of a sign-off run's benches")
+    parser.add_argument("--dual-run", default="build/signoff/bilrot_dual/spec",
+                        help="folder of the two-rotator sign-off run's benches")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
     runs = ROOT / arguments.run
@@ -117,6 +159,7 @@ def main():
     plot_phase(runs, out)
     plot_noise(runs, out)
     plot_loop(runs, out)
+    plot_dual(ROOT / arguments.dual_run, out)
 
 
 if __name__ == "__main__":

@@ -11,26 +11,37 @@ from bilrot import weights
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_stability_mixed_code_follows_table():
-    text = (ROOT / "benches/stability.sp").read_text()
-    block = text.split("if $step = 4")[1].split("end")[0]
+def check_step_bits(deck, step, prefixes):
+    """The alterparam bits of a deck's step block against the table entry of that code, for each rotator."""
+    block = (ROOT / deck).read_text().split(f"if $step = {step}")[1].split("end")[0]
     bits = dict(re.findall(r"alterparam (\w+)=(\d)", block))
-    i_sign, i_mag, q_sign, q_mag = weights.encode(4)
-    print(f"code 4 is i_mag {i_mag}, q_mag {q_mag}")
+    i_sign, i_mag, q_sign, q_mag = weights.encode(step)
+    print(f"{deck}: code {step} is i_mag {i_mag}, q_mag {q_mag}")
     assert i_sign == 0 and q_sign == 0
-    for bit in range(4):
-        assert int(bits[f"im{bit}"]) == (i_mag >> bit) & 1
-        assert int(bits[f"qm{bit}"]) == (q_mag >> bit) & 1
+    for prefix in prefixes:
+        for bit in range(4):
+            assert int(bits[f"{prefix}im{bit}"]) == (i_mag >> bit) & 1
+            assert int(bits[f"{prefix}qm{bit}"]) == (q_mag >> bit) & 1
+
+
+def test_stability_mixed_code_follows_table():
+    check_step_bits("benches/stability.sp", 4, [""])
+
+
+def test_vcm_loop_of_two_rotators_steps_both_to_code_8():
+    check_step_bits("benches/dual_vcm_loop.sp", 8, ["a", "b"])
 
 
 def test_main_benches_list_every_logic_cell():
-    netlist = ROOT / "build/ctrl/bilrot_ctrl.spice"
-    assert netlist.is_file(), "build/ctrl/bilrot_ctrl.spice is missing: run make ctrl"
-    used = set(re.findall(r"sky130_fd_sc_hd__\w+", netlist.read_text()))
-    print(f"the control netlist uses {len(used)} kit cells")
-    config = tomllib.loads((ROOT / "signoff/bilrot.toml").read_text())
-    for bench in config["bench"]:
-        if bench["name"].startswith("main"):
+    for top, config in (("bilrot_ctrl", "bilrot"), ("bilrot_dual_ctrl", "bilrot_dual")):
+        netlist = ROOT / f"build/ctrl/{top}.spice"
+        assert netlist.is_file(), f"build/ctrl/{top}.spice is missing: run make ctrl"
+        used = set(re.findall(r"sky130_fd_sc_hd__\w+", netlist.read_text()))
+        print(f"{top} uses {len(used)} kit cells")
+        benches = tomllib.loads((ROOT / f"signoff/{config}.toml").read_text())["bench"]
+        mains = [bench for bench in benches if bench["name"].startswith("main")]
+        assert mains, f"signoff/{config}.toml has no main bench"
+        for bench in mains:
             assert used <= set(bench["cell"]), f"{bench['name']} lacks {sorted(used - set(bench['cell']))}"
 
 

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from bilrot.measure import (  # noqa: E402
     gain_spread_db,
+    phase_move_deg,
     hd3_dbc,
     phase_errors,
     phasor,
@@ -101,6 +102,14 @@ def test_gain_spread_known():
 
 
 # Waveforms
+def test_phase_move_across_the_wrap():
+    # A held output near 180 deg moves by 1.5 deg peak to peak, not by 358.5
+    phases = [179.5, -179.5, 179.0, -180.0, 179.8]
+    assert phase_move_deg(phases) == pytest.approx(1.5)
+    assert phase_move_deg([12.0]) == 0.0
+    print("held phase across +/-180 deg: 1.5 deg peak to peak")
+
+
 def test_phasor_of_uneven_samples():
     t = uneven_time()
     for amplitude, phase in ((0.3, 40.0), (0.05, -130.0)):

@@ -21,18 +21,18 @@ DB3 = math.sqrt(2.0)
 
 
 # Equation-level die
-def response(omega_rc_nom, phase_code, trim_code=8, amplifier_deg=180.0):
+def response(omega_rc_nom, phase_code, trim_code=8, amplifier_deg=180.0, rotators=1):
     x = omega_rc_nom * capacitance(trim_code)
-    i_path = 1.0 / (2.0 + 1j * x)
-    q_path = 1j * x / (2.0 + 1j * x)
+    i_path = 1.0 / (1.0 + rotators + 1j * x)
+    q_path = 1j * x / (1.0 + rotators + 1j * x)
     k2, k1 = TABLE[phase_code]
     return GAIN * cmath.exp(1j * math.radians(amplifier_deg)) * (k2 * i_path + k1 * q_path) / 15.0
 
 
-def die(omega_rc_nom, trim_code=8, amplifier_deg=180.0, recorded_trim=None):
+def die(omega_rc_nom, trim_code=8, amplifier_deg=180.0, recorded_trim=None, rotators=1):
     records = []
     for code in (0, 8):
-        h = response(omega_rc_nom, code, trim_code, amplifier_deg)
+        h = response(omega_rc_nom, code, trim_code, amplifier_deg, rotators)
         applied = trim_code if recorded_trim is None else recorded_trim
         records.append(Record(code, applied, abs(h), math.degrees(cmath.phase(h))))
     return records
@@ -262,6 +262,18 @@ def test_phase_check_tolerance():
         pick_code(die(omega_rc_for(8), amplifier_deg=173.5))
     assert pick_code(die(omega_rc_for(8), amplifier_deg=190.0), phase_offset_deg=190.0, tol_deg=1.0) == 8
     print("phase check: 5.5 deg accepted, 6.5 deg refused on either side, keywords honoured")
+
+
+def test_two_rotators_on_one_network():
+    # Two DACs on I and Q move the lowpass phase by about 8 deg, while the ratio stays
+    for position in (0, 8, 15):
+        records = die(omega_rc_for(position), rotators=2)
+        assert pick_code(records, rotators=2) == position
+        with pytest.raises(TrimError, match="predicts"):
+            pick_code(records)
+    with pytest.raises(TrimError, match="rotators"):
+        pick_code(die(omega_rc_for(8)), rotators=0)
+    print("two rotators: every die picked with their lowpass, refused with one rotator's")
 
 
 # Loss of the pick against its neighbours

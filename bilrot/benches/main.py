@@ -20,28 +20,35 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {level:.4g}" for time, level in points) + ")"
 
 
-def logic_sources(codes, vdd):
-    """Reset, then for each code the phase pins, a load pulse and two clock pulses around it.
+def logic_sources(codes, vdd, registers=(("load", "phase"),)):
+    """Reset, then for each code and register the phase pins, a load pulse and two clock pulses around it.
 
-    The clock runs only around each load, because a free-running clock would multiply the time points.
+    codes holds a tuple of codes for each segment when there are several registers, each named by its
+    load pin and phase bus. Each register takes its own 60 ns window at the start of the segment, so
+    that the weights move after the previous segment's reading has ended. The clock runs only around
+    each load, because a free-running clock would multiply the time points.
     """
-    clock, load = [(0, 0)], [(0, 0)]
-    phase = {bit: [(0, 0)] for bit in range(5)}
-    for index, code in enumerate(codes):
-        begin = START + index * SEGMENT - 60e-9
-        for bit in range(5):
-            level = vdd * ((code >> bit) & 1)
-            phase[bit] += [(begin, phase[bit][-1][1]), (begin + EDGE, level)]
-        load += [(begin + 5e-9, 0), (begin + 5e-9 + EDGE, vdd), (begin + 45e-9, vdd), (begin + 45e-9 + EDGE, 0)]
-        for rise in (begin + 15e-9, begin + 35e-9):
-            clock += [(rise, 0), (rise + EDGE, vdd), (rise + 5e-9, vdd), (rise + 5e-9 + EDGE, 0)]
-    lines = [
-        f"vrst rst_drv 0 {pwl([(0, 0), (40e-9, 0), (40e-9 + EDGE, vdd)])}",
-        f"vclk clk_drv 0 {pwl(clock)}",
-        f"vload load_drv 0 {pwl(load)}",
-    ]
-    lines += [f"vph{bit} phase_{bit}_drv 0 {pwl(points)}" for bit, points in phase.items()]
-    for pin in ["rst_n", "clk", "load"] + [f"phase_{bit}" for bit in range(5)]:
+    clock, lines = [], [f"vrst rst_drv 0 {pwl([(0, 0), (40e-9, 0), (40e-9 + EDGE, vdd)])}"]
+    pins = ["rst_n", "clk"]
+    for slot, (load_pin, bus) in enumerate(registers):
+        load = [(0, 0)]
+        phase = {bit: [(0, 0)] for bit in range(5)}
+        for index, segment in enumerate(codes):
+            code = segment[slot] if len(registers) > 1 else segment
+            begin = START + index * SEGMENT + 60e-9 * slot
+            for bit in range(5):
+                level = vdd * ((code >> bit) & 1)
+                phase[bit] += [(begin, phase[bit][-1][1]), (begin + EDGE, level)]
+            load += [(begin + 5e-9, 0), (begin + 5e-9 + EDGE, vdd), (begin + 45e-9, vdd), (begin + 45e-9 + EDGE, 0)]
+            clock += [begin + 15e-9, begin + 35e-9]
+        lines.append(f"v{load_pin} {load_pin}_drv 0 {pwl(load)}")
+        lines += [f"v{bus}{bit} {bus}_{bit}_drv 0 {pwl(points)}" for bit, points in phase.items()]
+        pins += [load_pin, *(f"{bus}_{bit}" for bit in range(5))]
+    pulses = [(0, 0)]
+    for rise in sorted(clock):
+        pulses += [(rise, 0), (rise + EDGE, vdd), (rise + 5e-9, vdd), (rise + 5e-9 + EDGE, 0)]
+    lines.append(f"vclk clk_drv 0 {pwl(pulses)}")
+    for pin in pins:
         driver = pin.replace("rst_n", "rst") + "_drv"
         lines.append(f"r{pin} {driver} {pin} 1k")
     return lines
@@ -56,6 +63,36 @@ def circuit(vdd, codes, trim, cm_offset):
     return lines + logic_sources(codes, vdd)
 
 
+def transient(conditions, name, circuit_lines, stop, outputs, codes):
+    """One transient through every segment, and each output's phase and gain in each, as [(phases, gains)]."""
+    data = conditions.folder / f"{name}.data"
+    saved = " ".join(f"v({output}_p) v({output}_n)" for output in outputs)
+    written = " ".join(f"v({output}_p)-v({output}_n)" for output in outputs)
+    control = [f"save {saved} v(sig)", f"tran 5n {stop:.6g} 0 10n", f"wrdata {data} {written} v(sig)"]
+    text = sim.deck(conditions, f"bilrot {name} function", circuit_lines, control)
+    sim.run(conditions, name, text, minutes=40)
+
+    # Take each code's phasor over whole periods
+    table = np.loadtxt(data)
+    columns = 2 * (len(outputs) + 1)
+    if table.ndim != 2 or table.shape[1] != columns:
+        raise sim.SimulationError(f"{data} has no {columns} columns")
+    time, source = table[:, 0], table[:, -1]
+    found = []
+    for column, output in enumerate(outputs):
+        phases, gains = [], []
+        for index, segment in enumerate(codes):
+            begin = START + index * SEGMENT + SETTLE
+            response = measure.phasor(time, table[:, 2 * column + 1], sim.FREQ, begin, MEASURED_PERIODS) / measure.phasor(
+                time, source, sim.FREQ, begin, MEASURED_PERIODS)
+            phases.append(math.degrees(np.angle(response)))
+            gains.append(abs(response))
+            print(f"{output} segment {index}, code {segment}: phase {phases[-1]:8.3f} deg, "
+                  f"gain {20 * math.log10(gains[-1]):6.3f} dB", flush=True)
+        found.append((phases, gains))
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--full", action="store_true", help="all 32 codes instead of eight 45 degrees apart")
@@ -68,29 +105,8 @@ def main():
 
     # Run one transient through every code
     stop = START + len(codes) * SEGMENT
-    data = conditions.folder / "main.data"
-    control = [
-        "save v(out_p) v(out_n) v(sig)",
-        f"tran 5n {stop:.6g} 0 10n",
-        f"wrdata {data} v(out_p)-v(out_n) v(sig)",
-    ]
-    text = sim.deck(conditions, "bilrot main function", circuit(conditions.vdd, codes, trim, arguments.cm_offset), control)
-    sim.run(conditions, "main", text, minutes=40)
-
-    # Take each code's phasor over whole periods
-    table = np.loadtxt(data)
-    if table.ndim != 2 or table.shape[1] != 4:
-        raise sim.SimulationError(f"{data} has no four columns")
-    time, output, source = table[:, 0], table[:, 1], table[:, 3]
-    phases, gains = [], []
-    for index, code in enumerate(codes):
-        begin = START + index * SEGMENT + SETTLE
-        response = measure.phasor(time, output, sim.FREQ, begin, MEASURED_PERIODS) / measure.phasor(
-            time, source, sim.FREQ, begin, MEASURED_PERIODS)
-        phases.append(math.degrees(np.angle(response)))
-        gains.append(abs(response))
-        print(f"code {code:2d}: phase {phases[-1]:8.3f} deg, gain {20 * math.log10(gains[-1]):6.3f} dB", flush=True)
-
+    circuit_lines = circuit(conditions.vdd, codes, trim, arguments.cm_offset)
+    phases, gains = transient(conditions, "main", circuit_lines, stop, ["out"], codes)[0]
     print(f"trim_code = {trim}")
     print(f"rms_error_deg = {measure.rms_phase_error(phases, codes):.4f}")
     print(f"gain_spread_db = {measure.gain_spread_db(gains, codes):.4f}")
