@@ -9,8 +9,8 @@ specification. R11 to R16 come from a reading of the first circuit, with decks w
 benches and the short benches run at crossings of the specification's ranges, and R17 to R21 from a
 reading of the plan for the drawn amplifier. R22 to R29 come from a reading of the drawn amplifier's
 landing and of the plan for the drawn network, DACs and bias, the second rotator and power-down.
-R25 and R29 are mended by the vcm block, bilrot_vcm. R22 and R23 belong to the second rotator, which
-is not built yet, and stand in signoff/pending. C1 to C3 are the crossings at which a block failed
+R25 and R29 are mended by the vcm block, bilrot_vcm. R22 and R23 are covered by the rows of the
+second rotator, signoff/bilrot_dual.toml. C1 to C3 are the crossings at which a block failed
 (doc/crossings.rst).
 
 .. list-table::
@@ -178,13 +178,16 @@ is not built yet, and stand in signoff/pending. C1 to C3 are the crossings at wh
      - serious
      - Isolation row of the second rotator at most 3.0 deg peak to peak, each output's rows taken
        with the other rotator held at one code
-     - isolation figures of the second rotator's phase bench at every corner (not built yet)
+     - isolation rows of signoff/bilrot_dual.toml from its phase bench at every corner: 2.49 deg at
+       tt and 2.86 deg at ss_hot (clean-clone run of 4095ea1). Each output's rows hold the other
+       rotator at code 0
    * - R23
      - Two DACs on one network halve the signal power at I and Q, so the second rotator's noise
        reaches about 60 nV/rtHz at ss_hot
      - serious
      - The second rotator's noise row is the project's own, at most 65 nV/rtHz
-     - the second rotator's noise bench at every corner (not built yet)
+     - noise rows of signoff/bilrot_dual.toml at every corner, each output at its worst code with
+       the other connected: 61.6 nV/rtHz at ss_hot, 52.6 at tt (clean-clone run of 4095ea1)
    * - R24
      - The CPU table added the wall-clock times of runs that shared eight cores (223 minutes)
        while the whole run used 149 CPU minutes, and two cores would take about 115 of CI's 120
@@ -200,9 +203,9 @@ is not built yet, and stand in signoff/pending. C1 to C3 are the crossings at wh
      - The vcm divider and buffer became their own block, bilrot_vcm, one for both rotators, with its
        own bias diode fed by a fourth 10 uA output of bilrot_bias. Two amplifier cells and one vcm
        block are then about 1,052 uA
-     - the single rotator's current bench (row supply_current, 560 uA at tt, clean-clone run of
-       5c76b77); the second rotator's current bench is not built yet (signoff/pending,
-       second_rotator)
+     - the current benches of the single rotator (560 uA at tt) and of two rotators (row
+       supply_current of signoff/bilrot_dual.toml, 1,055 uA at tt), and the vcm loop of two rotators
+       at codes 0 and 8 (at least 85.1 deg, ff_hot), clean-clone run of 4095ea1
    * - R26
      - A circuit fault reaches the model only through the block fits, so the agreement row moves by
        about 0 while both sides move from 0.6 to 5.4 deg
@@ -235,7 +238,8 @@ is not built yet, and stand in signoff/pending. C1 to C3 are the crossings at wh
        rotators' parked legs, at least 55 deg at every corner, worst 69.0 deg at ff_hot), the vcm_loop
        bench of signoff/bilrot.toml (worst 94.9 deg at ff_hot) and signoff/bilrot_crossed.toml (worst
        91.6 deg at fs_1v62_85), all in the clean-clone run of 5c76b77, and the 30 crossings (design
-       runs, at least 93.8 deg); the second rotator's own vcm loop bench is not built yet
+       runs, at least 93.8 deg); the vcm loop of two rotators in signoff/bilrot_dual.toml (at least
+       85.1 deg at ff_hot, clean-clone run of 4095ea1)
    * - C1
      - fs, 1.62 V, 85 C: headroom -110 to -112 mV (cmfb pair), vcm_shift 15.6 to 19.8 mV
      - serious

@@ -23,14 +23,15 @@ Every analog block is drawn by its own short script (scripts/layout_quad.py, lay
 layout_ota.py, layout_vcm.py and layout_bias.py, on the shared primitives of scripts/drawing.py),
 each reading its devices from the block's schematic, and every bench of the whole rotator simulates
 the five netlists that Magic extracts from the layouts. The vcm divider and buffer are a block of
-their own, bilrot_vcm, so that one of them can serve two rotators on one network. The datasheet is doc/datasheet.rst. The design review of the
+their own, bilrot_vcm, so that one of them serves both rotators of the four-antenna mode, in which
+two rotators share one network (below). The datasheet is doc/datasheet.rst. The design review of the
 plan is doc/design_review.rst, the runs at crossed corners are in doc/crossings.rst, and the failures
 met while designing are in doc/failures.rst.
 
 ## Results
 
-The tables are build/signoff/NAME/spec/table.md of the seven sign-off runs in the clean-clone run of
-`.ci/run` on commit 5c76b77. In every bench of the whole rotator the quadrature network, both DACs,
+The tables are build/signoff/NAME/spec/table.md of the eight sign-off runs in the clean-clone run of
+`.ci/run` on commit 4095ea1. In every bench of the whole rotator the quadrature network, both DACs,
 the amplifier, the vcm block and the bias are the netlists that Magic extracted from their layouts
 (devices and wiring capacitance, no wiring resistance), with estimated wire loads on the nets between
 the blocks, in ngspice with the sky130A models. The main-function rows are labelled "on the
@@ -55,16 +56,16 @@ faults by the logic rows).
 |---|---|---|---|---|---|---|---|
 | rms phase error over all 32 codes at 2 MHz, from .ac, after trim | at most 2.5 | 0.7606 | deg | ss_hot | 0.5929 | 0.7606 | met |
 | gain spread across the 32 codes, peak to peak, after trim | at most 1.2 | 0.6856 | dB | tt | 0.5222 | 0.6856 | met |
-| rms phase error, mean plus 3 sigma of 40 mismatch samples, each trimmed | at most 3 | 0.9058 | deg | ss_cold, 3sigma of 40 samples | 0.35453 | 0.9058 | met |
-| output-referred offset of the summing amplifier, untrimmed, mean and 3 sigma | no limit | -31.006 | mV | ss_cold, 3sigma of 40 samples | -31.006 | 26.988 | measured (stretch) |
+| rms phase error, mean plus 3 sigma of 40 mismatch samples, each trimmed | at most 3 | 0.87048 | deg | ss_cold, 3sigma of 40 samples | 0.3764 | 0.87048 | met |
+| output-referred offset of the summing amplifier, untrimmed, mean and 3 sigma | no limit | -27.506 | mV | ss_cold, 3sigma of 40 samples | -27.506 | 26.794 | measured (stretch) |
 | HD3 at 400 mVpp differential output, at the worst of the 32 codes, after trim | at most -50 | -74.507 | dBc | ff_hot | -82.508 | -74.507 | met |
 | input-referred noise at 2 MHz from .noise, at the worst code, after trim | at most 50 | 42.895 | nV/rtHz | ss_hot | 31.012 | 42.895 | met |
 | phase margin of the OTA in its summing configuration, differential loop | at least 55 | 76.066 | deg | ss_cold | 76.066 | 81.805 | met |
-| phase margin of the common-mode feedback loop | at least 45 | 59.313 | deg | ss_cold | 59.313 | 66.358 | met |
+| phase margin of the common-mode feedback loop | at least 45 | 59.312 | deg | ss_cold | 59.312 | 66.355 | met |
 | time from the end of the supply ramp until both outputs settle within 20 mV of their final common mode | at most 10 | 2.0512 | us | ss_hot | 1.705 | 2.0512 | met |
 | supply current at 1.8 V, 27 C, typical, from a transient | at most 800 | 560.04 | uA | tt | 560.04 | 560.04 | met |
-| transient of the whole circuit with its logic, eight codes 45 degrees apart, rms phase error after trim | at most 2.5 | 0.6964 | deg | ss_hot | 0.1893 | 0.6964 | met on the schematic |
-| transient of the whole circuit with its logic through all 32 codes, rms phase error after trim | at most 2.5 | 0.6231 | deg | tt | 0.6231 | 0.6231 | met on the schematic |
+| transient of the whole circuit with its logic, eight codes 45 degrees apart, rms phase error after trim | at most 2.5 | 0.4985 | deg | ss_hot | 0.0793 | 0.4985 | met on the schematic |
+| transient of the whole circuit with its logic through all 32 codes, rms phase error after trim | at most 2.5 | 0.6301 | deg | tt | 0.6301 | 0.6301 | met on the schematic |
 | difference between the rms phase error of the Verilog-A model and of the transistors | at most 0.5 | 0.0063 | deg | tt | 0.0063 | 0.0063 | met |
 | mismatches of the self-checking control logic bench | at most 0 | 0 | errors | tt | 0 | 0 | met |
 | outputs still unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -110,7 +111,7 @@ kit capacitors, so the row covers the load of the four-antenna mode.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest error of the four output currents against the 10 uA reference, extracted mirror, each output at the voltage of the diode it feeds | at most 5 | 3.6144 | % | ss_cold | 0.24993 | 3.6144 | met |
+| largest error of the seven output currents against the 10 uA reference, extracted mirror, each output at the voltage of the diode it feeds | at most 5 | 3.6144 | % | ss_cold | 0.24993 | 3.6144 | met |
 
 `signoff run signoff/bilrot_ota.toml` (the locked configuration of the drawn amplifier) ended
 SIGNOFF PASS, with its planted layout fault caught by LVS. Its deck holds the network, the DACs, the
@@ -129,7 +130,52 @@ circuit failed, doc/crossings.rst, on the five extracted blocks) ended SIGNOFF P
 | move of vcm when the input common mode is 20 mV above or below it, at code 8 | at most 5 | 2.3649 | mV | fs_1v62_85 | 1.2209 | 2.3649 | met |
 | phase margin of the vcm buffer's loop, codes 0 and 8 | at least 55 | 91.61 | deg | fs_1v62_85 | 91.61 | 115.22 | met |
 | phase margin of the extracted amplifier in its summing configuration, differential loop, codes 0, 8 and 4 | at least 55 | 81.979 | deg | fs_1v98_85 | 81.979 | 96.739 | met |
-| phase margin of the common-mode feedback loop | at least 45 | 61.638 | deg | fs_1v98_85 | 61.638 | 68.153 | met |
+| phase margin of the common-mode feedback loop | at least 45 | 61.635 | deg | fs_1v98_85 | 61.635 | 68.15 | met |
+
+### Four-antenna mode
+
+Two rotators can share one quadrature network, so that one antenna path feeds two beams with their
+own phase codes (the datasheet, "Four-antenna mode"). The top level is spice/bilrot_dual_core.spice
+with the same five drawn cells, and bilrot_dual_ctrl holds the two code registers.
+
+```
+                       +--> bilrot_dac (I, a) --+
+ in_p, in_n --> bilrot_quad                     +--> bilrot_ota (a) --> out_a_p, out_a_n
+                       +--> bilrot_dac (Q, a) --+
+                       +--> bilrot_dac (I, b) --+
+                       +--> bilrot_dac (Q, b) --+--> bilrot_ota (b) --> out_b_p, out_b_n
+ bilrot_vcm (one divider and buffer) --> vcm of both rotators
+ iref --> bilrot_bias (ib1, ib2, ibc of each amplifier, ibv of the vcm block)
+ phase_a[4:0], load_a, phase_b[4:0], load_b, clk, rst_n --> bilrot_dual_ctrl --> weights of a and b
+```
+
+`signoff run signoff/bilrot_dual.toml` (kind models, two rotators on one network at the five corners
+of the whole rotator, on the five extracted blocks) ended SIGNOFF PASS, with its planted fault caught
+(rotator b's code register loading on load_a, by logic_bench). Its rows are the project's own. Each
+output's rows hold the other rotator at code 0, and the trim is taken once from rotator a's codes 0
+and 8 with b at code 0. The two rotators are the same extracted cells with the same estimated wire
+loads, so the rows of a and b read alike. The isolation rows have the least margin, 2.86 deg against
+3.0 at ss_hot.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| rms phase error of output a over its 32 codes at 2 MHz, from .ac, after trim, b held at code 0 | at most 2.5 | 0.9074 | deg | ff_cold | 0.659 | 0.9074 | met |
+| rms phase error of output b over its 32 codes at 2 MHz, from .ac, after trim, a held at code 0 | at most 2.5 | 0.9074 | deg | ff_cold | 0.659 | 0.9074 | met |
+| gain spread of output a across its 32 codes, peak to peak, after trim, b held at code 0 | at most 1.2 | 0.7854 | dB | ss_cold | 0.6088 | 0.7854 | met |
+| gain spread of output b across its 32 codes, peak to peak, after trim, a held at code 0 | at most 1.2 | 0.7854 | dB | ss_cold | 0.6088 | 0.7854 | met |
+| largest move of output a's phase, peak to peak, while b steps through its 32 codes, a at code 0 | at most 3 | 2.8624 | deg | ss_hot | 2.126 | 2.8624 | met |
+| largest move of output b's phase, peak to peak, while a steps through its 32 codes, b at code 0 | at most 3 | 2.8624 | deg | ss_hot | 2.126 | 2.8624 | met |
+| input-referred noise of output a at 2 MHz from .noise, at its worst code, b connected at code 0 | at most 65 | 61.559 | nV/rtHz | ss_hot | 45.551 | 61.559 | met |
+| input-referred noise of output b at 2 MHz from .noise, at its worst code, a connected at code 0 | at most 65 | 61.559 | nV/rtHz | ss_hot | 45.551 | 61.559 | met |
+| supply current of both rotators at 1.8 V, 27 C, typical, from a transient | at most 1100 | 1054.6 | uA | tt | 1054.6 | 1054.6 | met |
+| transient of both rotators with their logic, a through eight codes 45 degrees apart with b held at code 0, rms phase error of output a after trim | at most 2.5 | 0.3637 | deg | tt | 0.3637 | 0.3637 | met on the schematic |
+| transient of both rotators with their logic, b through eight codes 45 degrees apart with a held at code 0, rms phase error of output b after trim | at most 2.5 | 0.3637 | deg | tt | 0.3637 | 0.3637 | met on the schematic |
+| phase margin of the vcm buffer's loop with both rotators at codes 0 and 8 | at least 55 | 85.11 | deg | ff_hot | 85.11 | 110.51 | met |
+| mismatches of the self-checking control logic bench | at most 0 | 0 | errors | tt | 0 | 0 | met |
+| outputs still unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| routing and DRC violations left by the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 13.915 | ns | tt | 13.915 | 13.915 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.3311 | ns | tt | 0.3311 | 0.3311 | met |
 
 ## Running it
 
@@ -151,7 +197,8 @@ configuration:
 Both commands first install the Python packages that the scripts import (pytest, matplotlib and
 gdstk) with pip. Open items are listed, each with its reason, in signoff/pending. The crossed-corner
 design runs (doc/crossings.rst) are not part of CI. They are repeated with
-`signoff sim design/crossings.toml BENCH --samples 0`.
+`signoff sim design/crossings.toml BENCH --samples 0`. The run of two rotators stepping at once
+(datasheet, "Cross-talk") is repeated with `signoff sim design/steering.toml steering --samples 0`.
 
 ## Tools
 
@@ -164,48 +211,65 @@ and OpenSTA, GNU make, Python 3 with numpy, gdstk, pytest and matplotlib, and th
 
 ## CPU time
 
-The whole of `.ci/run` in the clean-clone run of 5c76b77 used 9,239 s of user and 363 s of system
-time, 160.0 CPU minutes, against the budget of 200, and took 28.9 minutes on 8 cores (`/usr/bin/time
--v bash .ci/run`, with nothing else on the machine). It was not run pinned to two cores. At the ratio
-of wall to CPU time measured there on an earlier commit (81 minutes for 161 CPU minutes), it would take
-about 80 minutes.
+The whole of `.ci/run` in the clean-clone run of 4095ea1 used 11,252 s of user and 486 s of system
+time, 195.6 CPU minutes, against the budget of 200, and took 41.9 minutes on 8 cores (`/usr/bin/time
+-v bash .ci/run`). For its first ten minutes four design runs of ngspice shared the machine, which
+lengthens the wall time and not the CPU time. It was not run pinned to two cores. At the ratio of wall
+to CPU time measured on an earlier commit (81 minutes for 161 CPU minutes), it would take about 98
+minutes. The budget has 4.4 CPU minutes left.
 
-Each bench was timed alone at tt as the user and system time of `signoff sim signoff/bilrot.toml
-BENCH --corner tt --samples 0` (`python3 scripts/bench_cpu.py --corner tt --jobs 4`, on f9b2f56, whose
-circuits and benches are those of 5c76b77 but for the loop lines' reading of the crossover phase).
-Every such run first extracts the five blocks, which takes about 63 CPU s alone (`signoff extract
-signoff/bilrot.toml`); a sign-off run extracts them once. A mismatch sample of the phase bench took
-80 CPU s (`--samples 2` at ss_cold against `--samples 0`).
+The two-rotator configuration takes about 60 of those minutes: `signoff run signoff/bilrot_dual.toml
+-j 8` alone, on the circuits and benches of 4095ea1, used 3,491 s of user and 117 s of system time.
+The plan's estimate was 35. Its noise bench runs 64 .noise points a corner with the Sparse solver,
+because ngspice refuses .noise with KLU, and its main function runs 16 segments, eight for each
+rotator with the other held. The single rotator's benches got faster in the same change, because the
+warm starts no longer set nodesets inside kit resistors (doc/failures.rst, "Nodesets that cost more
+than they saved"). Without the second rotator the whole run would have taken about 136 CPU minutes
+(195.6 less the 60 of the separate run), against 160.0 on 5c76b77.
+
+Each bench was timed at tt as the user and system time of `signoff sim CONFIG BENCH --corner tt
+--samples 0` (`python3 scripts/bench_cpu.py CONFIG --corner tt --jobs 4`, on 4095ea1, the two
+configurations at once, so eight runs shared the machine). Every such run first extracts the five
+blocks, which takes about 63 CPU s alone (`signoff extract signoff/bilrot.toml`); a sign-off run
+extracts them once. A mismatch sample of the phase bench took 54 CPU s (`--samples 2` at ss_cold
+against `--samples 0`).
 
 | Bench | Runs in the sign-off | CPU s of one run at tt, with the extraction |
 |---|---|---|
-| phase | 5 corners and 40 samples at ss_cold (80 s a sample) | 239 |
-| hd3 | 5 corners | 487 |
-| main_full | tt | 474 |
-| noise | 5 corners | 167 |
-| main | 5 corners | 187 |
-| model | tt | 128 |
-| flow | one run, no extraction | 114 |
-| startup | 5 corners | 92 |
-| stability | 5 corners | 77 |
-| current | tt | 75 |
-| headroom | 5 corners | 71 |
+| phase | 5 corners and 40 samples at ss_cold (54 s a sample) | 179 |
+| hd3 | 5 corners | 493 |
+| main_full | tt | 502 |
+| noise | 5 corners | 120 |
+| main | 5 corners | 199 |
+| model | tt | 120 |
+| flow | one run, no extraction | 121 |
+| startup | 5 corners | 108 |
+| stability | 5 corners | 81 |
+| current | tt | 74 |
+| headroom | 5 corners | 75 |
 | cmfb | 5 corners | 65 |
-| offset | 40 samples at ss_cold | 60 |
-| vcm_loop | 5 corners | 55 |
-| vcm | 5 corners | 55 |
-| logic | one run, no extraction | 6 |
+| offset | 40 samples at ss_cold | 75 |
+| vcm_loop | 5 corners | 70 |
+| vcm | 5 corners | 78 |
+| logic | one run, no extraction | 8 |
+| two rotators: main | tt | 690 |
+| two rotators: noise | 5 corners | 379 |
+| two rotators: phase | 5 corners | 317 |
+| two rotators: flow | one run, no extraction | 145 |
+| two rotators: current | tt | 97 |
+| two rotators: vcm_loop | 5 corners | 95 |
+| two rotators: logic | one run, no extraction | 22 |
 
 The block configurations (network, DACs, bias, vcm block and amplifier) each take a few CPU minutes
 with their DRC, LVS, extraction, five corners and planted faults. The vcm block's own bench runs in
 about a second a corner.
 
-The benches got faster in three ways, without losing a row, a corner or a sample. Every operating
+The benches got faster in four ways, without losing a row, a corner or a sample. The warm starts set
+no nodeset inside kit resistors, which halved the time of an operating point on two rotators. Every operating
 point of the phase runs converges directly (doc/failures.rst, "Operating points fell back to gmin
 and source stepping"): the phase bench at ff_cold went from 97 operating points with gmin stepping and
 331 CPU s to none and 99 s, on the schematic network and DACs. The start-up transients end 12 us after
 each start at a 10 ns step. Each planted fault reruns its shortest row: the DAC generator fault the
 model bench at tt, the drawn DAC's and the vcm block's faults their block's own row, which runs in
-seconds. A coarse time step for the hd3 ranking was tried and dropped, because it ranked the codes
-unlike the fine step. The timings above are lower than those recorded on da824d3 (for example hd3
-487 against 612 CPU s), which were taken while a whole CI run shared the machine.
+seconds, and the second rotator's logic fault the logic bench. A coarse time step for the hd3 ranking
+was tried and dropped, because it ranked the codes unlike the fine step.
