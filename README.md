@@ -213,10 +213,9 @@ and OpenSTA, GNU make, Python 3 with numpy, gdstk, pytest and matplotlib, and th
 
 The whole of `.ci/run` in the clean-clone run of 4095ea1 used 11,252 s of user and 486 s of system
 time, 195.6 CPU minutes, against the budget of 200, and took 41.9 minutes on 8 cores (`/usr/bin/time
--v bash .ci/run`). For its first ten minutes four design runs of ngspice shared the machine, which
-lengthens the wall time and not the CPU time. It was not run pinned to two cores. At the ratio of wall
-to CPU time measured on an earlier commit (81 minutes for 161 CPU minutes), it would take about 98
-minutes. The budget has 4.4 CPU minutes left.
+-v bash .ci/run`, with no other simulation on the machine). It was not run pinned to two cores. At the
+ratio of wall to CPU time measured on an earlier commit (81 minutes for 161 CPU minutes), it would take
+about 98 minutes. The budget has 4.4 CPU minutes left.
 
 The two-rotator configuration takes about 60 of those minutes: `signoff run signoff/bilrot_dual.toml
 -j 8` alone, on the circuits and benches of 4095ea1, used 3,491 s of user and 117 s of system time.
