@@ -12,6 +12,11 @@ OUTPUTS = ("out_a", "out_b")
 CODE_PINS = [f"{name}_{pin}" for name in NAMES for pin in sim.CODE_PINS]
 
 
+def held_steps(codes):
+    """Each rotator's steps through codes with the other held at code 0, as {name: [(code of a, code of b)]}."""
+    return {"a": [(code, 0) for code in codes], "b": [(0, code) for code in codes]}
+
+
 def levels(codes, vdd):
     """Pin voltages of both rotators' weight inputs for a pair of phase codes."""
     found = {}

@@ -23,8 +23,7 @@ def circuit(vdd, pairs, trim):
 def main():
     conditions = sim.Conditions.from_environment()
     trim, _ = dual.trim_die(conditions)
-    steps = {"a": [(code, 0) for code in CODES], "b": [(0, code) for code in CODES]}
-    pairs = steps["a"] + steps["b"]
+    pairs = [pair for steps in dual.held_steps(CODES).values() for pair in steps]
 
     # Run one transient through a's codes, then b's, each register loaded in every segment
     stop = single.START + len(pairs) * single.SEGMENT

@@ -10,7 +10,7 @@ def main():
     trim, _ = dual.trim_die(conditions)
 
     # Run .noise of each output at each of its codes, the other rotator at code 0
-    steps = [("a", (code, 0)) for code in CODES] + [("b", (0, code)) for code in CODES]
+    steps = [(name, pair) for name, pairs in dual.held_steps(CODES).items() for pair in pairs]
     setup = sim.alter_trim(trim, conditions.vdd)
     blocks = [(pair, [*dual.alter_codes(pair, conditions.vdd),
                       f"noise v(out_{name}_p,out_{name}_n) vsig lin 1 {sim.FREQ:g} {sim.FREQ:g}",

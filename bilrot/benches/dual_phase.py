@@ -10,7 +10,7 @@ CODES = list(range(32))
 
 def held_sweeps(conditions, trim):
     """Each rotator through its 32 codes with the other held at code 0."""
-    steps = {"a": [(code, 0) for code in CODES], "b": [(0, code) for code in CODES]}
+    steps = dual.held_steps(CODES)
     found = dual.sweep(conditions, "phase", steps["a"] + steps["b"], trim, conditions.vdd, minutes=40)
 
     # Read each output's own sweep and the other output's move
