@@ -1,6 +1,11 @@
 # Bilrot build and checks
 
-PYTHON ?= python3
+# Python packages go into a virtual environment under build/, because a system Python may refuse
+# pip installs (externally managed). Its bin comes first on PATH, so every python3 that make and the
+# sign-off benches start is the environment's.
+VENV := build/venv
+PYTHON := $(abspath $(VENV))/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR := /tmp
 
 PACKAGES := pytest matplotlib gdstk
@@ -15,8 +20,10 @@ all: packages gmid ctrl layout model
 packages: build/packages.stamp
 
 build/packages.stamp:
+	mkdir -p build
+	python3 -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
-	mkdir -p build && touch $@
+	touch $@
 
 include mk/gmid.mk
 include mk/ctrl.mk
@@ -36,7 +43,7 @@ check: test signoff
 
 main: all
 	signoff sim signoff/bilrot.toml main_full --corner tt
-	grep -E '^(code|trim|rms|gain)' build/signoff/bilrot.sim.main_full/spec/main_full/tt/command.log
+	grep -E '^(out|code|trim|rms|gain)' build/signoff/bilrot.sim.main_full/spec/main_full/tt/command.log
 
 clean:
 	rm -rf build spec

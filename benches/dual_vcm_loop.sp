@@ -10,7 +10,7 @@ vsup vdd 0 dc {vdd}
 xdut in_p in_n out_a_p out_a_n out_b_p out_b_n vcm iref trim_3 trim_2 trim_1 trim_0
 + a_i_sign a_i_mag_3 a_i_mag_2 a_i_mag_1 a_i_mag_0 a_q_sign a_q_mag_3 a_q_mag_2 a_q_mag_1 a_q_mag_0
 + b_i_sign b_i_mag_3 b_i_mag_2 b_i_mag_1 b_i_mag_0 b_q_sign b_q_mag_3 b_q_mag_2 b_q_mag_1 b_q_mag_0
-+ vcm_fb vdd 0 bilrot_dual_core_open
++ sum_a_p sum_a_n sum_a_p sum_a_n cm_a cm_a sum_b_p sum_b_n sum_b_p sum_b_n cm_b cm_b vcm_fb vdd 0 bilrot_dual_core_open
 
 * injection, switched by the loop lines
 .param loop_voltage=1 loop_current=0

@@ -12,9 +12,9 @@ OUTPUTS = ("out_a", "out_b")
 CODE_PINS = [f"{name}_{pin}" for name in NAMES for pin in sim.CODE_PINS]
 
 
-def held_steps(codes):
-    """Each rotator's steps through codes with the other held at code 0, as {name: [(code of a, code of b)]}."""
-    return {"a": [(code, 0) for code in codes], "b": [(0, code) for code in codes]}
+def held_steps(codes, held=0):
+    """Each rotator's steps through codes with the other held at one code, as {name: [(code of a, code of b)]}."""
+    return {"a": [(code, held) for code in codes], "b": [(held, code) for code in codes]}
 
 
 def levels(codes, vdd):

@@ -43,14 +43,16 @@ XR3i r3_8 r3_9 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR3j r3_9 r3_10 vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR3k r3_10 vss vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 
-* second stage, 7 units of 6 um at L 0.5, 100 uA (build/gmid/nfet_01v8_lvt.csv)
+* second stage, 7 units of 6 um at L 0.5, 80 uA (build/gmid/nfet_01v8_lvt.csv)
 * Its Vgs sets s1p, which must clear the input pair's saturation at fs, 1.62 V, 85 C and the fixed
 * loads' at sf, 1.98 V, 85 C with high resistors. This width splits the margin between them.
 XM11 outp s1p vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.5 ad=5.22 as=6.96 pd=37.74 ps=50.32 nf=7
 XM12 outn s1n vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.5 ad=5.22 as=6.96 pd=37.74 ps=50.32 nf=7
-* second-stage sources, 10 units of 9 um for 100 uA
-XM13 outp ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 ad=13.05 as=15.66 pd=92.9 ps=111.48 nf=10
-XM14 outn ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 ad=13.05 as=15.66 pd=92.9 ps=111.48 nf=10
+* second-stage sources, 8 units of 9 um for 80 uA
+* Two rotators on one network must stay within 1,100 uA with the full reference. The outputs need
+* about 20 uA of signal current (400 mVpp into 2 pF, Rf and the sense), so 80 uA keeps class A.
+XM13 outp ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 ad=10.44 as=13.05 pd=74.32 ps=92.9 nf=8
+XM14 outn ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 ad=10.44 as=13.05 pd=74.32 ps=92.9 nf=8
 * ib2 diode, one 9 um unit at 10 uA
 XM15 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nf=1
 

@@ -7,26 +7,36 @@ from bilrot import dual, measure, sim
 
 CODES = list(range(32))
 
+# The other rotator's held codes: code 0 weights I alone and code 8 Q alone, so each shared node's
+# coupling is read once at its strongest
+HELD = (0, 8)
+
 
 def held_sweeps(conditions, trim):
-    """Each rotator through its 32 codes with the other held at code 0."""
-    steps = dual.held_steps(CODES)
-    found = dual.sweep(conditions, "phase", steps["a"] + steps["b"], trim, conditions.vdd, minutes=40)
+    """Each rotator through its 32 codes with the other held at code 0 and at code 8, each figure the worse."""
+    runs = {held: dual.held_steps(CODES, held) for held in HELD}
+    pairs = list(dict.fromkeys(pair for steps in runs.values() for name in dual.NAMES for pair in steps[name]))
+    found = dual.sweep(conditions, "phase", pairs, trim, conditions.vdd, minutes=60)
 
-    # Read each output's own sweep and the other output's move
+    # Read each output's own sweep and its move while the other steps, at each held code
     figures = {}
     for index, (name, other) in enumerate((("a", "b"), ("b", "a"))):
-        own = [found[pair][index] for pair in steps[name]]
-        held = [found[pair][index] for pair in steps[other]]
-        rms, spread, phases, gains = sim.figures(own)
-        held_phases = [math.degrees(math.atan2(value.imag, value.real)) for value in held]
-        for code, phase, gain, still in zip(CODES, phases, gains, held_phases):
-            print(f"output {name} code {code:2d}: phase {phase:8.3f} deg, gain {20 * math.log10(gain):6.3f} dB, "
-                  f"with {other} at code {code:2d}: phase {still:8.3f} deg", flush=True)
-        figures[name] = rms, spread, measure.phase_move_deg(held_phases)
+        for held in HELD:
+            own = [found[pair][index] for pair in runs[held][name]]
+            still = [found[pair][index] for pair in runs[held][other]]
+            rms, spread, phases, gains = sim.figures(own)
+            still_phases = [math.degrees(math.atan2(value.imag, value.real)) for value in still]
+            for code, phase, gain, move in zip(CODES, phases, gains, still_phases):
+                print(f"output {name} code {code:2d}, {other} at {held}: phase {phase:8.3f} deg, "
+                      f"gain {20 * math.log10(gain):6.3f} dB; {name} at {held}, {other} at {code:2d}: "
+                      f"phase {move:8.3f} deg", flush=True)
+            figures[name, held] = rms, spread, measure.phase_move_deg(still_phases)
+            print(f"output {name}, {other} held at {held}: rms {rms:.4f} deg, spread {spread:.4f} dB, "
+                  f"isolation {figures[name, held][2]:.4f} deg", flush=True)
 
     print(f"trim_code = {trim}")
-    for name, (rms, spread, move) in figures.items():
+    for name in dual.NAMES:
+        rms, spread, move = (max(figures[name, held][k] for held in HELD) for k in range(3))
         print(f"rms_error_{name}_deg = {rms:.4f}")
         print(f"gain_spread_{name}_db = {spread:.4f}")
         print(f"isolation_{name}_deg = {move:.4f}")
