@@ -119,3 +119,46 @@ def test_own_error_of_one_code_off():
     assert dac_alone.own_error(phases) == pytest.approx(expected, rel=1e-6)
     doubled = table_currents(q_scale=2.0)
     assert dac_alone.own_error(dac_alone.figures(doubled)[2]) > 5
+
+
+def test_own_error_of_an_ideal_rotator_is_the_table():
+    # Phases exactly on the 11.25 deg steps differ from the table by the table's own error
+    phases = [11.25 * code + 17.0 for code in range(32)]
+    print(f"ideal rotator: own error {dac_alone.own_error(phases):.4f} deg, table {TABLE_RMS:.4f} deg")
+    assert dac_alone.own_error(phases) == pytest.approx(TABLE_RMS, abs=1e-9)
+
+
+def test_own_error_scales_with_the_error():
+    # Twice the offset on one code gives twice the figure, and a common gain of 2 gives none
+    once, twice = table_currents(), table_currents()
+    once[3] *= cmath.exp(1j * math.radians(0.5))
+    twice[3] *= cmath.exp(1j * math.radians(1.0))
+    single = dac_alone.own_error(dac_alone.figures(once)[2])
+    double = dac_alone.own_error(dac_alone.figures(twice)[2])
+    print(f"one code 0.5 and 1.0 deg off: {single:.5f} and {double:.5f} deg")
+    assert double == pytest.approx(2 * single, rel=1e-6)
+    louder = [2 * current for current in table_currents()]
+    assert dac_alone.own_error(dac_alone.figures(louder)[2]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_own_error_sign():
+    # A lag reads as a lead does, and Q driven at -90 deg is caught
+    lead, lag = table_currents(), table_currents()
+    lead[3] *= cmath.exp(1j * math.radians(0.5))
+    lag[3] *= cmath.exp(-1j * math.radians(0.5))
+    leading = dac_alone.own_error(dac_alone.figures(lead)[2])
+    lagging = dac_alone.own_error(dac_alone.figures(lag)[2])
+    assert lagging == pytest.approx(leading, rel=1e-9)
+    swapped = dac_alone.own_error(dac_alone.figures(table_currents(q_phase_deg=-90.0))[2])
+    print(f"Q at -90 deg: own error {swapped:.2f} deg")
+    assert swapped > 50
+
+
+@pytest.mark.parametrize("garble", ["short", "long", "nan", "text", "none"])
+def test_own_error_refuses_garbled_phases(garble):
+    phases = [11.25 * code for code in range(32)]
+    bad = {"short": phases[:31], "long": phases + [0.0], "nan": phases[:5] + [math.nan] + phases[6:],
+           "text": phases[:5] + ["5.0"] + phases[6:], "none": None}[garble]
+    print(f"own error of {garble} phases")
+    with pytest.raises(ValueError):
+        dac_alone.own_error(bad)

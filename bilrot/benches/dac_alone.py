@@ -52,12 +52,19 @@ def figures(currents):
 
 
 def own_error(phases):
-    """rms phase error of the DACs against the weight table's own angles, in deg."""
+    """rms phase error of the DACs against the weight table's own angles, in deg.
+
+    Each code's phase is taken less its table angle, and the rms is taken after the same reference to code 0 and
+    mean removal as the rms error, so the table's 0.5884 deg drops out and a common phase of the die cancels.
+    """
+    if phases is None or isinstance(phases, (str, bytes)) or len(phases) != len(CODES):
+        raise ValueError(f"expected {len(CODES)} phases, got {phases!r}")
     table = [math.degrees(math.atan2(k1, k2)) for k2, k1 in weights.TABLE]
 
     # Move each code by its table angle's distance from the ideal step, which leaves the DACs' own error
-    return measure.rms_phase_error([phase - angle + measure.STEP_DEG * code
-                                    for code, (phase, angle) in enumerate(zip(phases, table))])
+    offsets = [measure.scalar(phase, f"phase of code {code}") - angle + measure.STEP_DEG * code
+               for code, (phase, angle) in enumerate(zip(phases, table))]
+    return measure.rms_phase_error(offsets)
 
 
 def main():
