@@ -12,13 +12,11 @@ RU_W = 1.41
 RU_L = 96.49
 SWITCH_W = 6.0
 SWITCH_L = 0.15
-RON_NOTE = "Ron 1.1 % of Ru at tt, 2.1 % at ss_cold"
 
 # Decode gates
 INV_WN, INV_WP = 1.0, 2.0
 NOR_WN, NOR_WP = 1.0, 4.0
 LOGIC_L = 0.15
-SETTLE_NOTE = "group 3 settles in 2 ns at ss_cold"
 
 GROUPS = range(3, -1, -1)
 SIDES = ("p", "n")
@@ -28,56 +26,62 @@ def fmt(value):
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
-def nfet(name, drain, gate, source, width, length, note):
-    return mosfet(name, drain, gate, source, "vss", "nfet", width, length, note)
+def nfet(name, drain, gate, source, width, length):
+    return mosfet(name, drain, gate, source, "vss", "nfet", width, length)
 
 
-def pfet(name, drain, gate, source, width, length, note):
-    return mosfet(name, drain, gate, source, "vdd", "pfet", width, length, note)
+def pfet(name, drain, gate, source, width, length):
+    return mosfet(name, drain, gate, source, "vdd", "pfet", width, length)
 
 
-def mosfet(name, drain, gate, source, bulk, kind, width, length, note):
+def mosfet(name, drain, gate, source, bulk, kind, width, length):
     area = fmt(width * 0.29)
     perimeter = fmt(2 * (width + 0.29))
     return (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}_01v8 "
-            f"w={fmt(width)} l={fmt(length)} ad={area} as={area} pd={perimeter} ps={perimeter}"
-            f" $ {note}")
+            f"w={fmt(width)} l={fmt(length)} ad={area} as={area} pd={perimeter} ps={perimeter}")
 
 
-def resistor(name, a, b, note):
-    return f"{name} {a} {b} vss sky130_fd_pr__res_high_po w={fmt(RU_W)} l={fmt(RU_L)} $ {note}"
+def resistor(name, a, b):
+    return f"{name} {a} {b} vss sky130_fd_pr__res_high_po w={fmt(RU_W)} l={fmt(RU_L)}"
 
 
-def inverter(name, out, inp, note):
+def inverter(name, out, inp):
     return [
-        pfet(f"XM{name}p", out, inp, "vdd", INV_WP, LOGIC_L, note),
-        nfet(f"XM{name}n", out, inp, "vss", INV_WN, LOGIC_L, note),
+        pfet(f"XM{name}p", out, inp, "vdd", INV_WP, LOGIC_L),
+        nfet(f"XM{name}n", out, inp, "vss", INV_WN, LOGIC_L),
     ]
 
 
-def nor2(name, out, a, b, note):
+def nor2(name, out, a, b):
     middle = f"{name}_mid"
     return [
-        pfet(f"XM{name}pa", middle, a, "vdd", NOR_WP, LOGIC_L, note),
-        pfet(f"XM{name}pb", out, b, middle, NOR_WP, LOGIC_L, note),
-        nfet(f"XM{name}na", out, a, "vss", NOR_WN, LOGIC_L, note),
-        nfet(f"XM{name}nb", out, b, "vss", NOR_WN, LOGIC_L, note),
+        pfet(f"XM{name}pa", middle, a, "vdd", NOR_WP, LOGIC_L),
+        pfet(f"XM{name}pb", out, b, middle, NOR_WP, LOGIC_L),
+        nfet(f"XM{name}na", out, a, "vss", NOR_WN, LOGIC_L),
+        nfet(f"XM{name}nb", out, b, "vss", NOR_WN, LOGIC_L),
     ]
 
 
 def decode():
-    lines = ["* Decode sign and magnitude"]
-    lines += inverter("signb", "sign_b", "sign", "drives four NOR gates")
+    lines = [
+        "* Decode sign and magnitude",
+        "* The PMOS of every NOR gate are twice as wide as an inverter's, for their series pair.",
+        "",
+        "* Invert sign for the NOR gates of neg_0 to neg_3",
+    ]
+    lines += inverter("signb", "sign_b", "sign")
     for k in GROUPS:
         legs = 2 ** k
         lines.append("")
-        lines.append(f"* Decode group {k}")
-        lines += inverter(f"off{k}", f"off_{k}", f"mag_{k}",
-                          f"{4 * legs} switch gates, {SETTLE_NOTE}")
-        lines += nor2(f"pos{k}", f"pos_{k}", f"off_{k}", "sign",
-                      f"{2 * legs} switch gates, PMOS doubled for the series pair")
-        lines += nor2(f"neg{k}", f"neg_{k}", f"off_{k}", "sign_b",
-                      f"{2 * legs} switch gates, PMOS doubled for the series pair")
+        lines.append(f"* Decode group {k}, off_{k} driving {4 * legs} switch gates "
+                     f"and pos_{k} and neg_{k} {2 * legs} each")
+        if k == max(GROUPS):
+            lines.append(f"* The summing current of group {k}, the largest load, settles to 1 % in 2.1 ns "
+                         f"after mag_{k}")
+            lines.append("* at ss_cold (schematic, 50 ps input edge).")
+        lines += inverter(f"off{k}", f"off_{k}", f"mag_{k}")
+        lines += nor2(f"pos{k}", f"pos_{k}", f"off_{k}", "sign")
+        lines += nor2(f"neg{k}", f"neg_{k}", f"off_{k}", "sign_b")
     return lines
 
 
@@ -89,19 +93,18 @@ def group(k):
         to_p, to_n = (f"pos_{k}", f"neg_{k}") if side == "p" else (f"neg_{k}", f"pos_{k}")
         for j in range(legs):
             leg = f"leg_{side}{k}_{j}"
-            lines.append(resistor(f"XRleg_{side}{k}_{j}", f"in_{side}", leg, "unit leg, 15 R"))
-            lines.append(nfet(f"XMsp_{side}{k}_{j}", leg, to_p, "sum_p", SWITCH_W, SWITCH_L, RON_NOTE))
-            lines.append(nfet(f"XMsn_{side}{k}_{j}", leg, to_n, "sum_n", SWITCH_W, SWITCH_L, RON_NOTE))
-            lines.append(nfet(f"XMcm_{side}{k}_{j}", leg, f"off_{k}", "vcm", SWITCH_W, SWITCH_L, RON_NOTE))
+            lines.append(resistor(f"XRleg_{side}{k}_{j}", f"in_{side}", leg))
+            lines.append(nfet(f"XMsp_{side}{k}_{j}", leg, to_p, "sum_p", SWITCH_W, SWITCH_L))
+            lines.append(nfet(f"XMsn_{side}{k}_{j}", leg, to_n, "sum_n", SWITCH_W, SWITCH_L))
+            lines.append(nfet(f"XMcm_{side}{k}_{j}", leg, f"off_{k}", "vcm", SWITCH_W, SWITCH_L))
     lines.append("")
     lines.append(f"* Fill group {k} from vcm while it is off")
     for node in ("sum_p", "sum_n"):
         side = node[-1]
         for j in range(legs):
             dummy = f"dummy_{side}{k}_{j}"
-            lines.append(resistor(f"XRdummy_{side}{k}_{j}", "vcm", dummy, "unit leg, 15 R"))
-            lines.append(nfet(f"XMdummy_{side}{k}_{j}", dummy, f"off_{k}", node,
-                              SWITCH_W, SWITCH_L, RON_NOTE))
+            lines.append(resistor(f"XRdummy_{side}{k}_{j}", "vcm", dummy))
+            lines.append(nfet(f"XMdummy_{side}{k}_{j}", dummy, f"off_{k}", node, SWITCH_W, SWITCH_L))
     return lines
 
 
@@ -111,6 +114,9 @@ def netlist():
         "* Generated by scripts/gen_dac.py, edit the script rather than this file.",
         "",
         ".subckt bilrot_dac in_p in_n sum_p sum_n vcm sign mag_3 mag_2 mag_1 mag_0 vdd vss",
+        "",
+        "* Every leg and dummy leg is one res_high_po unit Ru, 22.5 kOhm at tt and about 15 R. Every switch",
+        "* has a Ron of 1.1 % of Ru at tt and 2.1 % at ss_cold with its source at vcm (schematic).",
         "",
     ]
     lines += decode()
