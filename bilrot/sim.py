@@ -422,7 +422,8 @@ def measure_trim(conditions, cm_offset=0.0):
 def pick_trim(h0, h8, label, rotators=1):
     """The trim procedure on the responses of codes 0 and 8 at the middle trim code, as (code, position)."""
     records = [trim.Record(code, TRIM_MID, abs(h), math.degrees(cmath.phase(h))) for code, h in ((0, h0), (8, h8))]
-    position = trim.trim_position(records, phase_offset_deg=AMPLIFIER_PHASE_DEG, rotators=rotators)
+    position = trim.trim_position(records, phase_offset_deg=AMPLIFIER_PHASE_DEG, source_ohm=1000.0,
+                                  rotators=rotators)
     code = trim.code_for_position(position)
     print(f"{label}: |H8|/|H0| = {abs(h8) / abs(h0):.4f}, position {position:.2f}, code {code}", flush=True)
     return code, position

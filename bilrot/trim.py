@@ -1,5 +1,6 @@
 # Capacitor trim procedure
 
+import cmath
 import math
 import numbers
 from dataclasses import dataclass
@@ -20,6 +21,12 @@ QUADRATURE_DEG = 90.0
 QUADRATURE_TOL_DEG = 10.0
 PHASE_OFFSET_DEG = 180.0
 PHASE_TOL_DEG = 6.0
+
+# Tester's source and the network's R
+# phase_offset_deg is taken with the testbench's 1 kOhm differential source. A tester with another source
+# moves the phase of H(0) by the change of its divider against the network's input impedance.
+BENCH_SOURCE_OHM = 1000.0
+NETWORK_R_OHM = 1510.0
 
 
 class TrimError(ValueError):
@@ -129,16 +136,38 @@ def trim_loss(errors, pick):
     return values[pick] - min(values.values())
 
 
-def trim_position(records, *, phase_offset_deg=PHASE_OFFSET_DEG, tol_deg=PHASE_TOL_DEG, rotators=1):
+def input_impedance(ratio, rotators=1):
+    """Input impedance of one side of the network at trim code 8, in Ohm, at the measured ratio omega R C.
+
+    The lowpass R feeds C with the DACs' rotators/R across it, the highpass C feeds half the shunt 2R with
+    the DACs across it, and the highpass units whose bits are off hang from the input to vss.
+    """
+    lowpass = NETWORK_R_OHM * (1.0 + 1.0 / (rotators + 1j * ratio))
+    highpass = NETWORK_R_OHM * (1.0 / (1j * ratio) + 1.0 / (1.0 + rotators))
+    off_units = (TRIM_CODES - 1 - MEASURE_TRIM_CODE) * CAP_STEP / capacitance(MEASURE_TRIM_CODE)
+    return 1.0 / (1.0 / lowpass + 1.0 / highpass + 1j * ratio * off_units / NETWORK_R_OHM)
+
+
+def source_phase_deg(source_ohm, ratio, rotators=1):
+    """Phase of the network's input against the source, for a differential source impedance in Ohm."""
+    return -math.degrees(cmath.phase(1.0 + 0.5 * source_ohm / input_impedance(ratio, rotators)))
+
+
+def trim_position(records, *, phase_offset_deg=PHASE_OFFSET_DEG, source_ohm=BENCH_SOURCE_OHM, tol_deg=PHASE_TOL_DEG,
+                  rotators=1):
     """Unrounded trim position from the code 0 and code 8 records taken at trim code 8.
 
     Each rotator on the network loads I and Q with one DAC's conductance, about 1/R, so the I lowpass
-    is 1/(1 + rotators + j ratio) at the measured ratio.
+    is 1/(1 + rotators + j ratio) at the measured ratio. phase_offset_deg is the rest of the path's phase
+    with the bench's source, and source_ohm is the tester's differential source impedance.
     """
     phase_offset_deg = _finite(phase_offset_deg, "phase_offset_deg")
     tol_deg = _finite(tol_deg, "tol_deg")
     if tol_deg <= 0.0:
         raise TrimError(f"tol_deg must be above zero, got {tol_deg}")
+    source_ohm = _finite(source_ohm, "source_ohm")
+    if source_ohm < 0.0:
+        raise TrimError(f"source_ohm must be zero or above, got {source_ohm}")
 
     first, second = _sort_records(records)
     amplitude_0, phase_0 = _check_record(first, MEASURE_TRIM_CODE)
@@ -159,6 +188,7 @@ def trim_position(records, *, phase_offset_deg=PHASE_OFFSET_DEG, tol_deg=PHASE_T
         raise TrimError(f"rotators must be a whole number of at least 1, got {rotators!r}")
     ratio = amplitude_8 / amplitude_0
     expected = -math.degrees(math.atan(ratio / (1.0 + rotators))) + phase_offset_deg
+    expected += source_phase_deg(source_ohm, ratio, rotators) - source_phase_deg(BENCH_SOURCE_OHM, ratio, rotators)
     deviation = wrap_deg(phase_0 - expected)
     if abs(deviation) > tol_deg:
         raise TrimError(
@@ -169,7 +199,8 @@ def trim_position(records, *, phase_offset_deg=PHASE_OFFSET_DEG, tol_deg=PHASE_T
     return position_for_ratio(ratio)
 
 
-def pick_code(records, *, phase_offset_deg=PHASE_OFFSET_DEG, tol_deg=PHASE_TOL_DEG, rotators=1):
+def pick_code(records, *, phase_offset_deg=PHASE_OFFSET_DEG, source_ohm=BENCH_SOURCE_OHM, tol_deg=PHASE_TOL_DEG,
+              rotators=1):
     """Return the trim code from the code 0 and code 8 records taken at trim code 8."""
-    return code_for_position(trim_position(records, phase_offset_deg=phase_offset_deg, tol_deg=tol_deg,
-                                           rotators=rotators))
+    return code_for_position(trim_position(records, phase_offset_deg=phase_offset_deg, source_ohm=source_ohm,
+                                           tol_deg=tol_deg, rotators=rotators))

@@ -6,6 +6,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -276,6 +277,96 @@ def test_two_rotators_on_one_network():
     print("two rotators: every die picked with their lowpass, refused with one rotator's")
 
 
+# Source impedance
+# Schematic run at tt, 27 C, 1.8 V, trim code 8: the whole rotator's .ac at 2 MHz, source 500 and 50 Ohm a side
+SCHEMATIC_1K = [Record(0, 8, 2.130612, -56.911), Record(8, 8, 2.262317, 33.330)]
+SCHEMATIC_100 = [Record(0, 8, 2.923117, -40.996), Record(8, 8, 3.128380, 49.017)]
+BENCH_PHASE_DEG = -29.9
+
+
+def network_die(omega_rc_nom, source_ohm, amplifier_deg=180.0, rotators=1, r_ohm=1510.0):
+    """Records of a die whose half network is solved node by node behind source_ohm/2.
+
+    Half the shunt 2R and the DACs' rotators/R load q, the DACs load i, and the seven highpass units
+    whose bits are off at trim code 8 hang from the input to vss.
+    """
+    x = omega_rc_nom * capacitance(8)
+    g, c, off = 1.0 / r_ohm, x / r_ohm, omega_rc_nom * 7 * 0.045 / r_ohm
+    dac = rotators / r_ohm
+
+    # Solve nodes in, i and q for a 1 V source, admittances in S
+    source = 1.0 / (source_ohm / 2.0) if source_ohm > 0 else 1e9
+    matrix = np.array([[source + g + 1j * c + 1j * off, -g, -1j * c],
+                       [-g, g + 1j * c + dac, 0.0],
+                       [-1j * c, 0.0, 1j * c + g + dac]])
+    _, i_node, q_node = np.linalg.solve(matrix, np.array([source, 0.0, 0.0]))
+    records = []
+    for code, node in ((0, i_node), (8, q_node)):
+        h = GAIN * cmath.exp(1j * math.radians(amplifier_deg)) * node
+        records.append(Record(code, 8, abs(h), math.degrees(cmath.phase(h))))
+    return records
+
+
+def bench_offset(records, rotators=1):
+    """phase_offset_deg as the bench takes it, from the code 0 phase with the 1 kOhm source."""
+    ratio = records[1].amplitude / records[0].amplitude
+    return records[0].phase_deg + math.degrees(math.atan(ratio / (1.0 + rotators)))
+
+
+def test_schematic_records_at_100_ohm():
+    assert pick_code(SCHEMATIC_1K, phase_offset_deg=BENCH_PHASE_DEG) == 6
+    assert pick_code(SCHEMATIC_1K, phase_offset_deg=BENCH_PHASE_DEG, source_ohm=1000.0) == 6
+    assert pick_code(SCHEMATIC_100, phase_offset_deg=BENCH_PHASE_DEG, source_ohm=100.0) == 6
+    with pytest.raises(TrimError, match="predicts"):
+        pick_code(SCHEMATIC_100, phase_offset_deg=BENCH_PHASE_DEG)
+    with pytest.raises(TrimError, match="predicts"):
+        pick_code(SCHEMATIC_1K, phase_offset_deg=BENCH_PHASE_DEG, source_ohm=100.0)
+    print("source: schematic records at 100 Ohm accepted with 100 Ohm and refused with 1 kOhm, and the reverse")
+
+
+def test_network_dies_at_100_ohm():
+    # The 1 kOhm records set the offset, as the bench's do, and the 100 Ohm records of the same die must
+    # meet the moved prediction within 0.1 deg
+    for rotators in (1, 2):
+        for position in (0, 4, 8, 12, 15):
+            bench = network_die(omega_rc_for(position), 1000.0, rotators=rotators)
+            tester = network_die(omega_rc_for(position), 100.0, rotators=rotators)
+            offset = bench_offset(bench, rotators)
+            code = pick_code(bench, phase_offset_deg=offset, tol_deg=0.1, rotators=rotators)
+            assert pick_code(tester, phase_offset_deg=offset, source_ohm=100.0, tol_deg=0.1, rotators=rotators) == code
+            with pytest.raises(TrimError, match="predicts"):
+                pick_code(tester, phase_offset_deg=offset, rotators=rotators)
+    print("source: network dies at 100 Ohm within 0.1 deg of the prediction, refused at the default 1 kOhm")
+
+
+def test_network_die_at_zero_ohm():
+    bench = network_die(omega_rc_for(8), 1000.0)
+    tester = network_die(omega_rc_for(8), 0.0)
+    offset = bench_offset(bench)
+    assert pick_code(tester, phase_offset_deg=offset, source_ohm=0.0, tol_deg=0.1) == 8
+    with pytest.raises(TrimError, match="predicts"):
+        pick_code(tester, phase_offset_deg=offset)
+    print("source: a die driven from 0 Ohm accepted with 0 Ohm and refused with 1 kOhm")
+
+
+def test_code_8_read_3db_high_at_100_ohm():
+    # From a low source the phase of H(0) follows the ratio less, so the garble is caught up to about code 10
+    for position in (0, 4, 8):
+        bench = network_die(omega_rc_for(position), 1000.0)
+        tester = scaled(network_die(omega_rc_for(position), 100.0), 8, DB3)
+        with pytest.raises(TrimError, match="predicts") as caught:
+            pick_code(tester, phase_offset_deg=bench_offset(bench), source_ohm=100.0)
+        print(f"source: code 8 read 3 dB high at 100 Ohm on the code {position} die refused, {caught.value}")
+
+
+def test_source_impedance_refused():
+    records = die(omega_rc_for(8))
+    for bad in (-1.0, math.nan, math.inf, None, "100"):
+        with pytest.raises(TrimError, match="source_ohm"):
+            pick_code(records, source_ohm=bad)
+    print("source: negative, not finite and text impedances refused")
+
+
 # Loss of the pick against its neighbours
 def test_trim_loss_known_answer():
     assert trim_loss({5: 0.80, 6: 0.60, 7: 0.70}, 5) == pytest.approx(0.20)
@@ -320,6 +411,15 @@ def test_miss_code_8_3db_with_unmodelled_lag():
     records = scaled(die(omega_rc_for(15), amplifier_deg=175.0), 8, DB3)
     with pytest.raises(TrimError):
         pick_code(records)
+
+
+@pytest.mark.xfail(strict=True, reason="from a 100 Ohm source the 3 dB error moves the code 0 phase check by 5.6 deg "
+                   "at the code 12 end, inside the 6 deg tolerance")
+def test_miss_code_8_3db_at_100_ohm():
+    bench = network_die(omega_rc_for(12), 1000.0)
+    tester = scaled(network_die(omega_rc_for(12), 100.0), 8, DB3)
+    with pytest.raises(TrimError):
+        pick_code(tester, phase_offset_deg=bench_offset(bench), source_ohm=100.0)
 
 
 def test_listed_misses_file():
