@@ -56,7 +56,10 @@ XM14 outn ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 ad=10.44 as=13.05 pd=74.3
 * ib2 diode, one 9 um unit at 10 uA
 XM15 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nf=1
 
-* Miller compensation, Cc of 1.6 pF sets about 150 MHz
+* Miller compensation, Cc of 1.3 pF sets about 180 MHz
+* Each rotator's summing nodes carry its output over the gain at 2 MHz, gm1/(2 pi 2 MHz Cc), and feed
+* it into a shared network, so the isolation of two rotators scales with Cc. 1.6 pF read 3.01 deg at
+* ss_hot against 3.0, and 1.3 pF reads 2.64 deg with the phase margin still above 73 deg.
 * Rz is three units in parallel (0.9 kOhm), above 1/gm2 (0.66 kOhm).
 XR4a s1p zp vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR4b s1p zp vss sky130_fd_pr__res_high_po w=1.41 l=10.5
@@ -64,8 +67,8 @@ XR4c s1p zp vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR5a s1n zn vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR5b s1n zn vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR5c s1n zn vss sky130_fd_pr__res_high_po w=1.41 l=10.5
-XC1 zp outp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XC2 zn outn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XC1 zp outp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2 zn outn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * common-mode sense, 5 units of 10 kOhm each side, 0.2 pF across each to cancel the sense pole
 * Every 0.69 um resistor is built of this one unit (10.0 kOhm at tt), as drawn.
