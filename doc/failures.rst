@@ -764,3 +764,37 @@ single rotator's main benches carried the 25 ns overlap too.
 
 Fix: each register's window now sits at the start of its segment, so the weights move 35 ns (a) and
 95 ns (b) into the segment and the reading starts 500 ns into it.
+
+Two rotators above their current row with the full reference
+-------------------------------------------------------------
+
+With the full 10 uA into iref, two rotators drew 1,135 uA at tt against the row's 1,100 uA, and one
+rotator 602.4 uA (current benches of both configurations at tt, extracted blocks, on 471f3a9). The
+sign-off runs had read 1,055 and 560 uA.
+
+Cause: every bench fed iref with 10 uA and 1 MOhm across the pin, the weakest source that the
+datasheet allows. About 0.6 uA of the reference flowed into the shunt, and every mirror of the core
+ran about 6 % low, so the current rows read the core at 94 % of its bias.
+
+Fix: the supply current decks feed the full 10 uA (benches/driver.spice holds the source without the
+reference, benches/source.spice adds the weak reference for the other benches). The amplifier's
+second-stage sources went from 10 to 8 units of 9 um (100 to 80 uA a side), which leaves class A
+with 60 uA to spare for the 20 uA that the outputs need at 400 mVpp. Two rotators then draw 1,056 uA
+and one 563 uA at tt with the full reference.
+
+Isolation of two rotators above 3 deg after the second-stage cut
+----------------------------------------------------------------
+
+With the second stage at 80 uA, output a's phase moved 3.01 deg peak to peak at ss_hot while b
+stepped through its codes, against the row's 3.0 deg (2.86 deg on 4095ea1 with 100 uA). Phase
+bench of signoff/bilrot_dual.toml at ss_hot, extracted blocks.
+
+Cause: each rotator's summing nodes carry its output divided by the amplifier's gain at 2 MHz, and
+its selected legs feed that into the shared I and Q nodes. The lower second-stage gm took about 5 %
+off that gain.
+
+Fix: the Miller capacitors went from 28 to 25 um square (1.6 to 1.3 pF), which raises the gain at
+2 MHz by about a quarter. The isolation reads 2.64 deg at ss_hot, the differential phase margin of
+one rotator 73.2 deg at ss_cold (75.5 before) and its common-mode margin 54.0 deg at ss_cold (59.3
+deg on 4095ea1). The rms error of each output at ss_hot fell from 0.81 to 0.74 deg with the other
+held at code 0 and from 1.34 to 1.23 deg with it held at code 8.
