@@ -21,6 +21,20 @@ X236 sp vss vss sky130_fd_pr__res_high_po_1p41 l=10.5
 .ends bilrot_ota
 """
 
+# Extracted DAC legs: a signal leg from the network and a dummy leg from vcm
+DAC = """
+.subckt bilrot_dac in_p in_n sum_p sum_n vcm sign mag_3 mag_2 mag_1 mag_0 vdd vss
+X1 sum_n pos_3 net_98_81_103_9 vss sky130_fd_pr__nfet_01v8 ad=1.5 pd=6.5 as=3 ps=13 w=6 l=0.15
+X2 net_53_02_103_9 vcm vss sky130_fd_pr__res_high_po_1p41 l=96.49
+X13 net_127_73_103_9 in_n vss sky130_fd_pr__res_high_po_1p41 l=96.49
+.ends bilrot_dac
+"""
+
+
+def cells():
+    return {"bilrot_dac": noise_breakdown.subckt_devices(DAC, "bilrot_dac"),
+            "bilrot_ota": noise_breakdown.subckt_devices(AMPLIFIER, "bilrot_ota")}
+
 
 def test_amplifier_devices_by_their_nets():
     devices = noise_breakdown.subckt_devices(AMPLIFIER, "bilrot_ota")
@@ -32,12 +46,11 @@ def test_amplifier_devices_by_their_nets():
 
 def test_rows_of_a_written_plot():
     vectors = noise_breakdown.read_raw((ROOT / "tests/cases/noise_breakdown.raw").read_text())
-    amplifier = noise_breakdown.subckt_devices(AMPLIFIER, "bilrot_ota")
-    power, flicker = noise_breakdown.breakdown(vectors, amplifier, ROTATORS, "a")
+    power, flicker = noise_breakdown.breakdown(vectors, cells(), ROTATORS, "a")
     rows = {row: round(math.sqrt(value) * 1e9, 6) for row, value in power.items()}
     print(rows)
     assert rows == {("own amplifier", "input pair"): 50.0, ("own amplifier", "loads"): 22.36068,
-                    ("own I DAC", "legs"): 30.0, ("own I DAC", "switches and decode"): 10.0,
+                    ("own I DAC", "signal legs"): 30.0, ("own I DAC", "dummy legs"): 20.0, ("own I DAC", "switches and decode"): 10.0,
                     ("other rotator", "DAC legs"): 20.0, ("own Rf", "legs"): 10.0,
                     ("network", "resistors"): 20.0, ("source", "resistors"): 10.0}
     assert flicker[("own amplifier", "input pair")] == pytest.approx(9e-16)
@@ -47,4 +60,4 @@ def test_rows_of_a_written_plot():
 def test_an_unknown_device_fails():
     vectors = {"onoise.m.xdut.xopen.xnew.x1.msky130_fd_pr__nfet_01v8.id": 1e-9}
     with pytest.raises(sim.SimulationError, match="fit no row"):
-        noise_breakdown.breakdown(vectors, {}, ROTATORS, "a")
+        noise_breakdown.breakdown(vectors, cells(), ROTATORS, "a")

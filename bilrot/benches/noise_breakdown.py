@@ -12,9 +12,11 @@ ROWS = [
     ("source", "resistors", "network_source"),
     ("network", "resistors", "network_source"),
     ("network", "switches", "network_source"),
-    ("own I DAC", "legs", "legs_rf"),
+    ("own I DAC", "signal legs", "legs_rf"),
+    ("own I DAC", "dummy legs", "legs_rf"),
     ("own I DAC", "switches and decode", "legs_rf"),
-    ("own Q DAC", "legs", "legs_rf"),
+    ("own Q DAC", "signal legs", "legs_rf"),
+    ("own Q DAC", "dummy legs", "legs_rf"),
     ("own Q DAC", "switches and decode", "legs_rf"),
     ("own Rf", "legs", "legs_rf"),
     ("own Rf", "switches", "legs_rf"),
@@ -76,8 +78,16 @@ def amplifier_kind(nodes, model):
     return "other devices"
 
 
-def classify(device, amplifier, rotators, own):
-    """(group, kind) of one noisy device, from its name in the noise vectors."""
+def leg_kind(nodes):
+    """A dummy leg hangs from vcm, a signal leg from the network."""
+    return "dummy legs" if "vcm" in nodes[:2] else "signal legs"
+
+
+def classify(device, cells, rotators, own):
+    """(group, kind) of one noisy device, from its name in the noise vectors.
+
+    cells holds the devices of the DAC and the amplifier, whose kind follows from their nets.
+    """
     kind_letter, _, path = device.partition(".")
     if not path:
         if device in ("rsrcp", "rsrcn"):
@@ -102,7 +112,11 @@ def classify(device, amplifier, rotators, own):
     if part in ("xdaci", "xdacq"):
         if mine:
             side = "own I DAC" if part == "xdaci" else "own Q DAC"
-            return side, "legs" if kind_letter == "r" else "switches and decode"
+            if kind_letter != "r":
+                return side, "switches and decode"
+            if len(rest) < 2 or rest[1] not in cells["bilrot_dac"]:
+                return None
+            return side, leg_kind(cells["bilrot_dac"][rest[1]][0])
         return "other rotator", "DAC legs" if kind_letter == "r" else "DAC switches and decode"
     if part.startswith(("xrf", "xmf")):
         if mine:
@@ -111,9 +125,9 @@ def classify(device, amplifier, rotators, own):
     if part == "xota":
         if not mine:
             return "other rotator", "amplifier"
-        if len(rest) < 2 or rest[1] not in amplifier:
+        if len(rest) < 2 or rest[1] not in cells["bilrot_ota"]:
             return None
-        return "own amplifier", amplifier_kind(*amplifier[rest[1]])
+        return "own amplifier", amplifier_kind(*cells["bilrot_ota"][rest[1]])
     return None
 
 
@@ -131,7 +145,7 @@ def read_raw(text):
     return dict(zip(names, numbers))
 
 
-def breakdown(vectors, amplifier, rotators, own):
+def breakdown(vectors, cells, rotators, own):
     """Squared output noise by row, its flicker part by row, and the total, from the noise vectors."""
     devices = defaultdict(float)
     flicker = defaultdict(float)
@@ -146,7 +160,7 @@ def breakdown(vectors, amplifier, rotators, own):
 
     power, flicker_power, unknown = defaultdict(float), defaultdict(float), []
     for device, value in devices.items():
-        row = classify(device, amplifier, rotators, own)
+        row = classify(device, cells, rotators, own)
         if row is None:
             if value > 0:
                 unknown.append(device)
@@ -171,7 +185,8 @@ def main():
 
     conditions = sim.Conditions.from_environment()
     vdd = conditions.vdd
-    amplifier = subckt_devices(conditions.netlist.read_text(), "bilrot_ota")
+    netlist = conditions.netlist.read_text()
+    cells = {name: subckt_devices(netlist, name) for name in ("bilrot_dac", "bilrot_ota")}
     raw = conditions.folder / "breakdown.raw"
     output = design["outputs"][arguments.output]
 
@@ -199,7 +214,7 @@ def main():
         raise sim.SimulationError("ngspice wrote no noise vectors")
     if onoise <= 0 or inoise <= 0:
         raise sim.SimulationError(f"noise totals {onoise} and {inoise} must be above zero")
-    power, flicker_power = breakdown(read_raw(raw.read_text()), amplifier, design["rotators"], arguments.output)
+    power, flicker_power = breakdown(read_raw(raw.read_text()), cells, design["rotators"], arguments.output)
 
     # Check that the rows hold the whole output noise
     summed = math.sqrt(sum(power.values()))
