@@ -798,3 +798,25 @@ Fix: the Miller capacitors went from 28 to 25 um square (1.6 to 1.3 pF), which r
 one rotator 73.2 deg at ss_cold (75.5 before) and its common-mode margin 54.0 deg at ss_cold (59.3
 deg on 4095ea1). The rms error of each output at ss_hot fell from 0.81 to 0.74 deg with the other
 held at code 0 and from 1.34 to 1.23 deg with it held at code 8.
+
+Four-antenna noise above the specification's limit
+---------------------------------------------------
+
+With the four-antenna row restored to the specification's 50 nV/rtHz, each output read 61.6 nV/rtHz
+at ss_hot and 52.6 at tt at its worst code, code 8 (noise bench of signoff/bilrot_dual.toml,
+extracted blocks, on 471f3a9). Only ff_cold met the row.
+
+Cause: two DACs on one network cut I and Q by 3 dB, while each output keeps its own legs, Rf and
+amplifier. A device-by-device breakdown at ss_hot (``signoff sim design/noise.toml breakdown
+--corner ss_hot --samples 0``, extracted blocks, output a at code 8 with b at code 0) puts 47.3
+nV/rtHz input-referred in the legs and Rf, 35.9 in the amplifier, 12.0 in the network and source
+and 10.9 in the other rotator's legs. The largest single term is the idle I DAC's dummy legs, 36.3
+nV/rtHz and 35 % of the output noise power. They hang from vcm onto the summing nodes, so their
+noise current reaches the output with no signal beside it. The one rotator's breakdown at ss_hot,
+code 0, reads 33.2, 24.7 and 11.2 for the same groups, as the architecture's estimate had it
+except for the network and source (about 11 where 9 was estimated).
+
+Fix: none kept. Three recorded attempts bound the row (doc/attempts, "Four-antenna noise"): the
+legs and Rf 1.5 times longer read 57.1 nV/rtHz at ss_hot on the schematic, the quietest amplifier
+within the current row 57.6, and a network of half the resistance 60.5. The row stands out of reach,
+listed in signoff/pending and printed as unmet.

@@ -63,7 +63,8 @@ rotator's stability and headroom benches, all on schematics. The supply current,
 start-up and the main function were not run. The amplifier's bias is unchanged.
 
 Not kept. m = 1.5 is the best of the three attempts and meets 50 at tt, ss_cold and ff_cold, but
-reads 57.08 at ss_hot, 7.1 above the row, and 54.21 at ff_hot. The breakdown at ss_hot
+reads 57.08 at ss_hot, 7.1 above the row, and 54.21 at ff_hot, so the row stays out of reach with
+or without it. The breakdown at ss_hot
 (``signoff sim design/noise.toml breakdown --corner ss_hot --samples 0 --schematic`` on the copy)
 shows the algebra of the architecture ("Second rotator (four-antenna mode)") at work. The
 amplifier's share falls from 35.1 to 29.2 nV/rtHz input-referred and the other rotator's legs from
@@ -73,3 +74,11 @@ summing nodes without signal, and m moves their share no more than that of the o
 single rotator loses, because its lift is only abs(2 + j)/abs(1 + 1/m + j) while its legs'
 noise grows by the square root of m, and it reads 44.59 at m = 1.5 and 47.26 at m = 2 against
 42.58, still inside its row of 50.
+
+The gain does not pay for what it costs. It takes 3 nV/rtHz off the four-antenna row at ss_hot
+and adds 2 nV/rtHz to the single rotator's own noise row, a row of the specification that holds
+today with 7 nV/rtHz to spare. Every DAC and Rf unit grows by half its length, so the drawn DAC must
+be redrawn, and the load that the trim procedure's phase check and source-impedance term assume
+changes with it. The rows that rest on the trim and on the drawn DAC (trim loss, main function,
+model agreement, the DAC's own configuration) would all have to be shown again, and none of them was
+run on this copy.
