@@ -10,7 +10,9 @@ benches and the short benches run at crossings of the specification's ranges, an
 reading of the plan for the drawn amplifier. R22 to R29 come from a reading of the drawn amplifier's
 landing and of the plan for the drawn network, DACs and bias, the second rotator and power-down.
 R25 and R29 are mended by the vcm block, bilrot_vcm. R22 and R23 are covered by the rows of the
-second rotator, signoff/bilrot_dual.toml. C1 to C3 are the crossings at which a block failed
+second rotator, signoff/bilrot_dual.toml. R30 to R42 come from a reading of the four-antenna landing and of the plan
+for the hard macro and power-down. R23's row of 65 nV/rtHz eased the specification and is replaced by
+R30. C1 to C3 are the crossings at which a block failed
 (doc/crossings.rst).
 
 .. list-table::
@@ -240,6 +242,96 @@ second rotator, signoff/bilrot_dual.toml. C1 to C3 are the crossings at which a 
        91.6 deg at fs_1v62_85), all in the clean-clone run of 5c76b77, and the 30 crossings (design
        runs, at least 93.8 deg); the vcm loop of two rotators in signoff/bilrot_dual.toml (at least
        85.1 deg at ff_hot, clean-clone run of 4095ea1)
+   * - R30
+     - The four-antenna noise row was set at 65 nV/rtHz, easing the specification's 50, and the first
+       two-rotator core read 61.6 nV/rtHz at ss_hot and 52.6 at tt
+     - serious
+     - The row is back at 50 nV/rtHz at every corner. A device-by-device breakdown (design/noise.toml)
+       and three recorded attempts (longer legs and Rf, the quietest amplifier within the current
+       row, a network of half the resistance) bound it, and none reaches 50
+     - noise rows of signoff/bilrot_dual.toml, printed as unmet and listed in signoff/pending with
+       out_of_reach naming the three records under doc/attempts
+   * - R31
+     - The bench's reference of 10 uA with 1 MOhm across iref starves the core by 6 %, so the current
+       rows read low; two rotators drew 1,135 uA with the full 10 uA against 1,100
+     - serious
+     - The supply current decks feed the full 10 uA. The amplifier's second stage runs at 80 uA a
+       side instead of 100, and two rotators draw 1,056 uA at tt
+     - current benches of signoff/bilrot.toml and signoff/bilrot_dual.toml at tt
+   * - R32
+     - The four-antenna rows held the other rotator at code 0 only, which weights I alone; with it at
+       code 8 each output's rms error rose from 0.91 to 1.30 deg at ss_hot
+     - serious
+     - Each output's rms error, gain spread and isolation are taken with the other rotator held at
+       code 0 and at code 8, each row reading the worse
+     - phase bench of signoff/bilrot_dual.toml at every corner
+   * - R33
+     - The common-mode loop holds a positive inner loop of gain above one, and only the release of the
+       outputs from vdd was shown
+     - moderate
+     - The start-up benches of both configurations also release the outputs from vss at every corner,
+       and the four-antenna configuration shows each amplifier's differential and common-mode margins
+       and its start-up. A longer or cascoded tail was not taken, because the inner loop's gain of
+       about 140 needs the tail's output conductance cut by more than a cascode gives within the
+       headroom rows (datasheet, "Start-up")
+     - startup rows of signoff/bilrot.toml and signoff/bilrot_dual.toml, and the phase_margin and
+       cmfb_phase_margin rows of signoff/bilrot_dual.toml, at every corner
+   * - R34
+     - The trim's check of the code-0 phase assumed the bench's 1 kOhm source, so a tester with a low
+       source impedance would see every good die refused
+     - moderate
+     - The source impedance is a stated input of the procedure, the bench's 1 kOhm differential by
+       default, and the expected phase follows the source against the network's input impedance
+     - known-answer tests at 100 Ohm differential in tests/test_trim.py
+   * - R35
+     - The generated DAC netlist repeated one note on every device of a group, so most notes were
+       false
+     - moderate
+     - scripts/gen_dac.py writes one label per group and each fact once
+     - the regenerated spice/bilrot_dac.spice, read after generation, and LVS of the drawn DAC
+   * - R36
+     - The drawn DAC's and vcm block's rows read a nominal die, so the DAC's own error (about 1e-4
+       deg) and vcm's offset could not show matching
+     - moderate
+     - The DAC's own rms error beyond the weight table and vcm's error against vdd/3 are each judged
+       under 40 mismatch samples at ss_cold on the extracted block
+     - rows dac_own_error of signoff/bilrot_dac.toml and vcm_error_mismatch of signoff/bilrot_vcm.toml
+   * - R37
+     - The rotator cannot be placed as one cell: the Rf legs are drawn nowhere, the loop joins exist
+       only in a netlist, the pins sit inside the cells
+     - serious
+     - Planned: the hard macro (architecture, "Hard macro"). Not built yet
+     - signoff/pending
+   * - R38
+     - Scaling Ru and Rf together cannot bring two rotators to 50 nV/rtHz, because the legs' share
+       stays where it is
+     - serious
+     - Confirmed by the breakdown and by attempt 1 of the noise records (57.1 nV/rtHz at ss_hot on the
+       schematic)
+     - design/noise.toml and doc/attempts
+   * - R39
+     - The CPU budget of 200 minutes was spent, and the rows of R30 to R36 add about 39 CPU minutes
+     - serious
+     - Merged-finger netlists of the extracted blocks, the offset read from an operating point, and
+       the configurations run side by side
+     - the README's CPU record of the clean-clone run
+   * - R40
+     - A bias line left without its pull-down in power-down floats only to a diode's leakage, which
+       no current row can see
+     - moderate
+     - Planned with power-down: the planted fault leaves the vcm divider running or iref unsteered
+     - signoff/pending (power_down)
+   * - R41
+     - A wake row judged against the final phasor cannot see an output latched at a rail
+     - moderate
+     - Planned with power-down: the wake is judged against the phasor before pd rose
+     - signoff/pending (power_down)
+   * - R42
+     - A LEF whose obstructions cover each metal's extent hides every pin from a router
+     - moderate
+     - Planned with the hard macro: obstructions from the other nets' shapes, a test on the written
+       LEF and a route by OpenROAD
+     - signoff/pending
    * - C1
      - fs, 1.62 V, 85 C: headroom -110 to -112 mV (cmfb pair), vcm_shift 15.6 to 19.8 mV
      - serious
