@@ -9,7 +9,7 @@ CONFIGS := signoff/bilrot_quad.toml signoff/bilrot_dac.toml signoff/bilrot_bias.
 
 .PHONY: all packages test signoff check main clean
 
-all: packages gmid ctrl layout model
+all: packages gmid ctrl layout merge model
 
 # Install the Python packages that the scripts and tests import
 packages: build/packages.stamp
@@ -21,6 +21,7 @@ build/packages.stamp:
 include mk/gmid.mk
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/merge.mk
 include mk/model.mk
 include mk/flow.mk
 
