@@ -114,7 +114,7 @@ def merge(text, source="netlist"):
         words = line.split()
         letter = words[0][0].lower()
 
-        # Keep comments, the subcircuit header and globals exactly
+        # Drop comments, and keep the subcircuit header and globals exactly
         if letter == "*":
             continue
         if letter == ".":
