@@ -9,10 +9,13 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR := /tmp
 
 PACKAGES := pytest matplotlib gdstk
-CONFIGS := signoff/bilrot_quad.toml signoff/bilrot_dac.toml signoff/bilrot_bias.toml signoff/bilrot_vcm.toml \
-           signoff/bilrot_ota.toml signoff/bilrot.toml signoff/bilrot_crossed.toml signoff/bilrot_dual.toml
+# Longest first, so that make -j starts them early and the block configurations fill the gaps
+CONFIGS := signoff/bilrot.toml signoff/bilrot_dual.toml signoff/bilrot_crossed.toml signoff/bilrot_ota.toml \
+           signoff/bilrot_quad.toml signoff/bilrot_dac.toml signoff/bilrot_bias.toml signoff/bilrot_vcm.toml
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all packages test signoff check main clean
+.PHONY: all packages test signoff check main clean $(SIGNOFF_RUNS)
 
 all: packages gmid ctrl layout merge model
 
@@ -35,10 +38,11 @@ include mk/flow.mk
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Run every configuration, then fail if any did
-signoff: all
-	status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; done; exit $$status
+# Run every configuration; make -k -j N runs N side by side and goes on past a failed one
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: all
+	signoff run -j $(SIGNOFF_JOBS) signoff/$*.toml
 
 check: test signoff
 
