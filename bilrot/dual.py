@@ -17,6 +17,13 @@ def held_steps(codes, held=0):
     return {"a": [(code, held) for code in codes], "b": [(held, code) for code in codes]}
 
 
+def worse_of_held(figures):
+    """The worst of each figure over the held codes, from {held code: (figure, ...)}, each the larger."""
+    if not figures:
+        raise ValueError("no held code to take the worse of")
+    return tuple(max(values) for values in zip(*figures.values()))
+
+
 def levels(codes, vdd):
     """Pin voltages of both rotators' weight inputs for a pair of phase codes."""
     found = {}

@@ -271,9 +271,9 @@ R30. C1 to C3 are the crossings at which a block failed
      - moderate
      - The start-up benches of both configurations also release the outputs from vss at every corner,
        and the four-antenna configuration shows each amplifier's differential and common-mode margins
-       and its start-up. A longer or cascoded tail was not taken, because the inner loop's gain of
-       about 140 needs the tail's output conductance cut by more than a cascode gives within the
-       headroom rows (datasheet, "Start-up")
+       and its start-up. A longer or cascoded tail was not taken: a longer tail leaves the inner
+       loop's gain of about 140 far above one, and a cascode's extra 0.2 V does not fit the
+       amplifier's headroom (datasheet, "Start-up")
      - startup rows of signoff/bilrot.toml and signoff/bilrot_dual.toml, and the phase_margin and
        cmfb_phase_margin rows of signoff/bilrot_dual.toml, at every corner
    * - R34

@@ -6,7 +6,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-from bilrot import weights
+import pytest
+
+from bilrot import dual, weights
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -30,6 +32,25 @@ def test_stability_mixed_code_follows_table():
 
 def test_vcm_loop_of_two_rotators_steps_both_to_code_8():
     check_step_bits("benches/dual_vcm_loop.sp", 8, ["a", "b"])
+
+
+def test_dual_loop_codes_follow_table():
+    text = (ROOT / "benches/dual_codes.ctl").read_text()
+    for step in (0, 8, 4):
+        block = text.split(f"if $step = {step}")[1].split("end")[0]
+        bits = [int(bit) for bit in re.search(r"set dual_bits = \(([ 01]+)\)", block)[1].split()]
+        i_sign, i_mag, q_sign, q_mag = weights.encode(step)
+        print(f"dual_codes.ctl: code {step} is i_mag {i_mag}, q_mag {q_mag}")
+        assert i_sign == 0 and q_sign == 0
+        assert bits == [(i_mag >> bit) & 1 for bit in (3, 2, 1, 0)] + [(q_mag >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def test_worse_of_held_takes_each_figure_apart():
+    # The worse is taken figure by figure, in either order of the held codes
+    assert dual.worse_of_held({0: (0.8, 0.7, 3.0), 8: (1.2, 0.8, 2.1)}) == (1.2, 0.8, 3.0)
+    assert dual.worse_of_held({8: (1.2, 0.8, 2.1), 0: (0.8, 0.7, 3.0)}) == (1.2, 0.8, 3.0)
+    with pytest.raises(ValueError):
+        dual.worse_of_held({})
 
 
 def test_main_benches_list_every_logic_cell():

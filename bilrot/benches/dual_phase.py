@@ -36,7 +36,7 @@ def held_sweeps(conditions, trim):
 
     print(f"trim_code = {trim}")
     for name in dual.NAMES:
-        rms, spread, move = (max(figures[name, held][k] for held in HELD) for k in range(3))
+        rms, spread, move = dual.worse_of_held({held: figures[name, held] for held in HELD})
         print(f"rms_error_{name}_deg = {rms:.4f}")
         print(f"gain_spread_{name}_db = {spread:.4f}")
         print(f"isolation_{name}_deg = {move:.4f}")
