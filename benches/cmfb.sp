@@ -14,6 +14,7 @@ xdut in_p in_n out_p out_n vcm iref trim_3 trim_2 trim_1 trim_0 i_sign i_mag_3 i
 vinj cm_gate cm_sense dc 0 ac {loop_voltage}
 iinj 0 cm_gate dc 0 ac {loop_current}
 
+.options klu
 .control
 set num_threads=1
 set loop_quiet = ( vsig )

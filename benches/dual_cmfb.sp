@@ -20,6 +20,7 @@ iinja 0 cm_a_gate dc 0 ac {loop_current*open_a}
 vinjb cm_b_gate cm_b_sense dc 0 ac {loop_voltage*open_b}
 iinjb 0 cm_b_gate dc 0 ac {loop_current*open_b}
 
+.options klu
 .control
 set num_threads=1
 set loop_quiet = ( vsig )

@@ -24,6 +24,7 @@ vinjbn ota_b_inn sum_b_n dc 0 ac {-0.5*loop_voltage*open_b}
 iinjbp 0 ota_b_inp dc 0 ac {0.5*loop_current*open_b}
 iinjbn 0 ota_b_inn dc 0 ac {-0.5*loop_current*open_b}
 
+.options klu
 .control
 set num_threads=1
 set loop_quiet = ( vsig )

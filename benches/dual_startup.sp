@@ -1,6 +1,6 @@
 bilrot start-up of two rotators on one network
-* The starts of the single rotator's deck, with all four outputs held at vdd and then at vss in the
-* last two. Each transient ends 12 us after its start.
+* The single rotator's starts but the 10 us ramp, which that deck covers for the same cells: a 1 us
+* ramp, then with all four outputs held at vdd and at vss. Each transient ends 12 us after its start.
 .include ../spice/bilrot_core.spice
 .include ../spice/bilrot_dual_core.spice
 .include source.spice
@@ -31,11 +31,6 @@ set num_threads=1
 save v(out_a_p) v(out_a_n) v(out_b_p) v(out_b_n) v(vdd) v(vcm)
 tran 10n 13u
 wrdata startup_fast.data v(out_a_p) v(out_a_n) v(out_b_p) v(out_b_n) v(vdd)
-destroy all
-alterparam tramp=10u
-reset
-tran 10n 22u
-wrdata startup_slow.data v(out_a_p) v(out_a_n) v(out_b_p) v(out_b_n) v(vdd)
 destroy all
 alterparam tramp=1u
 alterparam high=1

@@ -17,6 +17,7 @@ xdut in_p in_n out_a_p out_a_n out_b_p out_b_n vcm iref trim_3 trim_2 trim_1 tri
 vinj vcm_fb vcm dc 0 ac {loop_voltage}
 iinj 0 vcm_fb dc 0 ac {loop_current}
 
+.options klu
 .control
 set num_threads=1
 set loop_quiet = ( vsig )

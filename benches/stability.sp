@@ -21,6 +21,7 @@ vinjn ota_inn sum_n dc 0 ac {-0.5*loop_voltage}
 iinjp 0 ota_inp dc 0 ac {0.5*loop_current}
 iinjn 0 ota_inn dc 0 ac {-0.5*loop_current}
 
+.options klu
 .control
 set num_threads=1
 set loop_quiet = ( vsig )

@@ -41,11 +41,15 @@ def read_start(path, outputs, start):
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--outputs", type=int, default=1, help="differential outputs in each data file")
-    outputs = parser.parse_args(arguments).outputs
+    parser.add_argument("--starts", nargs="+", choices=sorted(STARTS), default=list(STARTS),
+                        help="the starts that the deck ran")
+    options = parser.parse_args(arguments)
+    outputs = options.outputs
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     worst = 0.0
-    for name, start in STARTS.items():
+    for name in options.starts:
+        start = STARTS[name]
         time, pairs = read_start(folder / f"startup_{name}.data", outputs, start)
         for index, (out_p, out_n) in enumerate(pairs):
             label = f"{name} start" + (f", output {index}" if outputs > 1 else "")
