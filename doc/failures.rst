@@ -820,3 +820,28 @@ Fix: none kept. Three recorded attempts bound the row (doc/attempts, "Four-anten
 legs and Rf 1.5 times longer read 57.1 nV/rtHz at ss_hot on the schematic, the quietest amplifier
 within the current row 57.6, and a network of half the resistance 60.5. The row stands out of reach,
 listed in signoff/pending and printed as unmet.
+
+CI above its CPU budget with the four-antenna rows
+--------------------------------------------------
+
+The first clean-clone run with the new rows (commit 0d8a419) passed but used 14,835 s of user and
+322 s of system time, 252.6 CPU minutes against the budget of 200, in 38.4 minutes on 8 cores.
+
+Cause: the four-antenna phase bench runs 126 code pairs a corner instead of 64, now that the other
+rotator is held at code 8 as well as code 0 (34 minutes over five corners, by the run folders' times),
+and the new loop and start-up benches of two rotators added about 30 minutes. The merged-finger
+netlists had already halved the four-antenna benches (the phase bench at tt from 444 to 196 CPU s,
+the noise bench at ss_hot from 656 to 302, each without the extraction, design runs with other work
+on the machine) and cut the single rotator's phase bench at tt from 119 to 83 s. The loop benches of
+two rotators took 8.7 minutes at ff_cold, because every operating point after each reset went through
+dynamic gmin, true gmin and source stepping, with the Sparse solver.
+
+Fix: the loop decks (stability, cmfb and vcm_loop of both configurations) use KLU. They still step at
+the ff corners, but read the same margins to the printed digits at ff_cold and ff_hot in about a third
+of the time (the two-rotator stability bench at ff_cold from 522 to 184 s). The four-antenna start-up
+drops the 10 us ramp, which the single rotator's deck covers for the same cells. The four-antenna
+rms error, spread and isolation rows, which are the project's own, run at ss_hot and ff_hot, where
+the run of 0d8a419 read each of them worst (datasheet, "Four-antenna mode"). CI runs two
+configurations at a time on a quarter of the cores each, because the same bench costs about a fifth
+more CPU time with every core busy (the single rotator's phase bench at tt took 97 s in the CI run and
+79 s alone).

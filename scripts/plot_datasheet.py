@@ -15,8 +15,8 @@ from bilrot import measure
 ROOT = Path(__file__).resolve().parent.parent
 CODE_LINE = re.compile(r"^code\s+(\d+): phase\s+(\S+) deg, gain\s+(\S+) dB$", re.M)
 NOISE_LINE = re.compile(r"^code\s+(\d+):\s+(\S+) nV/rtHz$", re.M)
-DUAL_LINE = re.compile(r"^output ([ab]) code\s+(\d+): phase\s+(\S+) deg, gain\s+(\S+) dB, "
-                       r"with [ab] at code\s+\d+: phase\s+(\S+) deg$", re.M)
+DUAL_LINE = re.compile(r"^output ([ab]) code\s+(\d+), [ab] at (\d+): phase\s+(\S+) deg, gain\s+(\S+) dB; "
+                       r"[ab] at \d+, [ab] at\s+\d+: phase\s+(\S+) deg$", re.M)
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
@@ -113,36 +113,43 @@ def plot_loop(runs, out):
 
 
 def read_dual(log):
-    """Each output's own phases and the other output's phases while it steps, as {output: (own, other)}."""
-    found = {"a": ([], []), "b": ([], [])}
-    for output, code, phase, _, other in DUAL_LINE.findall(log.read_text()):
-        if int(code) != len(found[output][0]):
+    """Each output's own phases and its phases while the other steps, as {(output, held code): (own, still)}."""
+    found = {}
+    for output, code, held, phase, _, still in DUAL_LINE.findall(log.read_text()):
+        own, moves = found.setdefault((output, int(held)), ([], []))
+        if int(code) != len(own):
             raise SystemExit(f"{log} lists output {output}'s codes out of order")
-        found[output][0].append(float(phase))
-        found[output][1].append(float(other))
-    if any(len(own) != 32 for own, _ in found.values()):
-        raise SystemExit(f"{log} does not hold the 32 codes of both outputs")
+        own.append(float(phase))
+        moves.append(float(still))
+    if not found or any(len(own) != 32 for own, _ in found.values()):
+        raise SystemExit(f"{log} does not hold the 32 codes of both outputs at each held code")
     return found
 
 
 def plot_dual(runs, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
-    for index, corner in enumerate(CORNERS):
+    corners = [corner for corner in CORNERS if (runs / "phase" / corner / "command.log").exists()]
+    if not corners:
+        raise SystemExit(f"no phase run of two rotators under {runs}")
+    for index, corner in enumerate(corners):
         log = runs / "phase" / corner / "command.log"
         print(f"reading {log}")
         colour = f"C{index}"
-        for output, (own, other) in read_dual(log).items():
-            style = "-" if output == "a" else "--"
+
+        # Plot output a, the other held at code 0 and at code 8; b reads the same
+        for (output, held), (own, still) in sorted(read_dual(log).items()):
+            if output != "a":
+                continue
+            style = "-" if held == 0 else "--"
             errors = measure.phase_errors(own)
             mean = sum(errors) / len(errors)
             top.plot(range(32), [error - mean for error in errors], style, color=colour, marker="o", markersize=2,
-                     label=f"{corner}, {output}")
-            moves = measure.wrap_deg([phase - other[0] for phase in other])
-            held = "b" if output == "a" else "a"
-            bottom.plot(range(32), moves, style, color=colour, label=f"{corner}, {held} held")
-    finish_pair(figure, top, bottom, "held output's phase move, deg", "code of the stepping rotator",
-                "Two rotators after trim, each stepping with the other at code 0, extracted blocks",
-                out / "dual_phase_error.png", columns=5)
+                     label=f"{corner}, b at {held}")
+            moves = measure.wrap_deg([phase - still[0] for phase in still])
+            bottom.plot(range(32), moves, style, color=colour, label=f"{corner}, a held at {held}")
+    finish_pair(figure, top, bottom, "output a's phase move, deg", "code of the stepping rotator",
+                "Two rotators after trim, output a, the other held at code 0 and 8, extracted blocks",
+                out / "dual_phase_error.png", columns=len(corners))
 
 
 def main():

@@ -45,7 +45,7 @@ def test_amplifier_devices_by_their_nets():
 
 
 def test_rows_of_a_written_plot():
-    vectors = noise_breakdown.read_raw((ROOT / "tests/cases/noise_breakdown.raw").read_text())
+    vectors = noise_breakdown.read_raw((ROOT / "tests/cases/noise_breakdown_ascii.txt").read_text())
     power, flicker = noise_breakdown.breakdown(vectors, cells(), ROTATORS, "a")
     rows = {row: round(math.sqrt(value) * 1e9, 6) for row, value in power.items()}
     print(rows)
