@@ -312,8 +312,11 @@ R30. C1 to C3 are the crossings at which a block failed
    * - R39
      - The CPU budget of 200 minutes was spent, and the rows of R30 to R36 add about 39 CPU minutes
      - serious
-     - Merged-finger netlists of the extracted blocks, the offset read from an operating point, and
-       the configurations run side by side
+     - Merged-finger netlists of the extracted blocks (the four-antenna benches in half the time),
+       KLU in the loop decks, the offset read from an operating point, the four-antenna start-up
+       without the 10 us ramp, and two configurations side by side. These did not reach the budget
+       alone, so the four-antenna rms error, spread, isolation, loop and start-up rows, the project's
+       own, run at the corners that two runs at all five read worst
      - the README's CPU record of the clean-clone run
    * - R40
      - A bias line left without its pull-down in power-down floats only to a diode's leakage, which
