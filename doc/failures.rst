@@ -842,6 +842,11 @@ of the time (the two-rotator stability bench at ff_cold from 522 to 184 s). The 
 drops the 10 us ramp, which the single rotator's deck covers for the same cells. The four-antenna
 rms error, spread and isolation rows, which are the project's own, run at ss_hot and ff_hot, where
 the run of 0d8a419 read each of them worst (datasheet, "Four-antenna mode"). CI runs two
-configurations at a time on a quarter of the cores each, because the same bench costs about a fifth
+configurations at a time on part of the cores each, because the same bench costs about a fifth
 more CPU time with every core busy (the single rotator's phase bench at tt took 97 s in the CI run and
-79 s alone).
+79 s alone). The second clean-clone run (c82a85d), with the phase rows at two corners, read 208.8 CPU
+minutes, so the four-antenna loop and start-up rows followed them to their recorded worst corners.
+The third (7a64757) read 205.7 CPU minutes, still 5.7 over the budget, which stands in signoff/pending.
+Between the runs the same benches moved by up to a fifth with the load on the machine (the
+four-antenna noise bench summed 25.2 and 31.5 minutes), so a figure this close to the budget is not
+settled by one run.
