@@ -45,7 +45,8 @@ XR3k r3_10 vss vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 
 * second stage, 7 units of 6 um at L 0.5, 80 uA (build/gmid/nfet_01v8_lvt.csv)
 * Its Vgs sets s1p, which must clear the input pair's saturation at fs, 1.62 V, 85 C and the fixed
-* loads' at sf, 1.98 V, 85 C with high resistors. This width splits the margin between them.
+* loads' at sf, 1.98 V, 85 C with high resistors. The width was set at 100 uA to split the margin
+* between them. At 80 uA s1p sits lower, which gives the pair more and the loads less.
 XM11 outp s1p vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.5 ad=5.22 as=6.96 pd=37.74 ps=50.32 nf=7
 XM12 outn s1n vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.5 ad=5.22 as=6.96 pd=37.74 ps=50.32 nf=7
 * second-stage sources, 8 units of 9 um for 80 uA
@@ -59,8 +60,8 @@ XM15 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps
 * Miller compensation, Cc of 1.3 pF sets about 180 MHz
 * Each rotator's summing nodes carry its output over the gain at 2 MHz, gm1/(2 pi 2 MHz Cc), and feed
 * it into a shared network, so the isolation of two rotators scales with Cc. 1.6 pF read 3.01 deg at
-* ss_hot against 3.0, and 1.3 pF reads 2.64 deg with the phase margin still above 73 deg.
-* Rz is three units in parallel (0.9 kOhm), above 1/gm2 (0.66 kOhm).
+* ss_hot against 3.0, and 1.3 pF reads 2.63 deg with the phase margin still above 73 deg.
+* Rz is three units in parallel (0.9 kOhm), above 1/gm2 (0.66 kOhm at 100 uA, a little more at 80 uA).
 XR4a s1p zp vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR4b s1p zp vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 XR4c s1p zp vss sky130_fd_pr__res_high_po w=1.41 l=10.5
