@@ -21,12 +21,6 @@ TRIM_VDD = 1.8
 TRIM_MID = 8
 FREQ = 2e6
 
-# Phase of the path from source to output apart from the I lowpass, at code 0 on a tt die at 27 C:
-# the 500 Ohm source sides against the network's input, which trim code 8 loads with seven
-# pulled-down highpass units, and the closed-loop lag. The feedback legs cross over (out_p to sum_n),
-# so the path does not invert. The five corners read from -27.8 to -31.5 deg.
-AMPLIFIER_PHASE_DEG = -29.9
-
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such command|unable to open|could not find|too (few|many) parameters|undefined parameter|"
                      r"singular matrix|is not available|can't evaluate", re.I | re.M)
@@ -422,9 +416,11 @@ def measure_trim(conditions, cm_offset=0.0):
 def pick_trim(h0, h8, label, rotators=1):
     """The trim procedure on the responses of codes 0 and 8 at the middle trim code, as (code, position)."""
     records = [trim.Record(code, TRIM_MID, abs(h), math.degrees(cmath.phase(h))) for code, h in ((0, h0), (8, h8))]
-    position = trim.trim_position(records, phase_offset_deg=AMPLIFIER_PHASE_DEG, source_ohm=1000.0,
-                                  rotators=rotators)
+    position = trim.trim_position(records, rotators=rotators)
     code = trim.code_for_position(position)
+    for record in records:
+        print(f"{label} record: phase code {record.phase_code}, trim code {record.trim_code}, "
+              f"amplitude {record.amplitude:.6f}, phase {record.phase_deg:.3f} deg", flush=True)
     print(f"{label}: |H8|/|H0| = {abs(h8) / abs(h0):.4f}, position {position:.2f}, code {code}", flush=True)
     return code, position
 

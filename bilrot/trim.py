@@ -19,8 +19,13 @@ TARGET_RATIO = 0.98
 PHASE_CODES = (0, 8)
 QUADRATURE_DEG = 90.0
 QUADRATURE_TOL_DEG = 10.0
-PHASE_OFFSET_DEG = 180.0
 PHASE_TOL_DEG = 6.0
+
+# Phase of the path from source to output apart from the I lowpass, at code 0 on a tt die at 27 C, from
+# the bench's 1 kOhm differential source: the 500 Ohm sides against the network's input, which trim code 8
+# loads with seven pulled-down highpass units, and the closed-loop lag. The feedback legs cross over
+# (out_p to sum_n), so the path does not invert. The five corners read from -27.8 to -31.5 deg.
+PHASE_OFFSET_DEG = -29.9
 
 # Tester's source and the network's R
 # phase_offset_deg is taken with the testbench's 1 kOhm differential source. A tester with another source

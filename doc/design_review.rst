@@ -12,8 +12,8 @@ landing and of the plan for the drawn network, DACs and bias, the second rotator
 R25 and R29 are mended by the vcm block, bilrot_vcm. R22 and R23 are covered by the rows of the
 second rotator, signoff/bilrot_dual.toml. R30 to R42 come from a reading of the four-antenna landing and of the plan
 for the hard macro and power-down. R23's row of 65 nV/rtHz eased the specification and is replaced by
-R30. C1 to C3 are the crossings at which a block failed
-(doc/crossings.rst).
+R30. R43 comes from calling the trim procedure with its defaults on records of the extracted circuit.
+C1 to C3 are the crossings at which a block failed (doc/crossings.rst).
 
 .. list-table::
    :header-rows: 1
@@ -335,6 +335,12 @@ R30. C1 to C3 are the crossings at which a block failed
      - Planned with the hard macro: obstructions from the other nets' shapes, a test on the written
        LEF and a route by OpenROAD
      - signoff/pending
+   * - R43
+     - The trim procedure's default phase term modelled an inverting path, so ``pick_code`` with its
+       defaults refused every die; the benches passed the circuit's -29.9 deg
+     - serious
+     - The default is the circuit's -29.9 deg, held in ``bilrot.trim`` and used by the benches
+     - tests/test_trim.py, records of the extracted circuit at tt
    * - C1
      - fs, 1.62 V, 85 C: headroom -110 to -112 mV (cmfb pair), vcm_shift 15.6 to 19.8 mV
      - serious

@@ -850,3 +850,22 @@ The third (7a64757) read 205.7 CPU minutes, still 5.7 over the budget, which sta
 Between the runs the same benches moved by up to a fifth with the load on the machine (the
 four-antenna noise bench summed 25.2 and 31.5 minutes), so a figure this close to the budget is not
 settled by one run.
+
+Trim procedure refused every die with its defaults
+--------------------------------------------------
+
+``bilrot.trim.pick_code`` called as the datasheet gives it, with only the records, refused the
+extracted dice of one and two rotators at tt (the records that their phase benches printed): for one
+rotator, "predicts 150.9 deg, off by 150.7 deg". The benches trimmed every die without fault.
+
+Cause: the procedure's default phase term was 180 deg, an inverting path, while the circuit's path
+does not invert and lags by 29.9 deg from the 1 kOhm source. That figure lived only in the benches'
+module, which passed it explicitly, and the known-answer tests built their dies with an inverting
+path at 180 deg, which agreed with the wrong default.
+
+Fix: the default is the circuit's -29.9 deg, held once in ``bilrot.trim`` and used by the benches
+through the default. The known-answer dies take a non-inverting path with that lag, and a test feeds
+the procedure, with its defaults, the records that the phase benches of one and two rotators printed
+for the extracted die at tt (tests/cases/trim_records_tt.txt): codes 5 and 6, as the benches picked,
+and a 3 dB error refused on either record of one rotator and on the code 8 record of two. The 3 dB
+error on the code 0 record of two rotators passes and is a listed miss.

@@ -17,23 +17,29 @@ from bilrot.trim import (Record, TrimError, capacitance, code_for_position, code
 from bilrot.weights import TABLE  # noqa: E402
 
 MISSES = ROOT / "tests" / "cases" / "trim_listed_misses.txt"
+RECORDS = ROOT / "tests" / "cases" / "trim_records_tt.txt"
 GAIN = 2.5
 DB3 = math.sqrt(2.0)
 
+# The circuit's path apart from the I lowpass, from the 1 kOhm differential source: it does not invert,
+# and it lags by the source against the network's input plus the closed-loop lag (datasheet, "Trim
+# procedure"). Typed in here, so that the known answers do not lean on the procedure's own constant.
+CIRCUIT_PHASE_DEG = -29.9
+
 
 # Equation-level die
-def response(omega_rc_nom, phase_code, trim_code=8, amplifier_deg=180.0, rotators=1):
+def response(omega_rc_nom, phase_code, trim_code=8, path_deg=CIRCUIT_PHASE_DEG, rotators=1):
     x = omega_rc_nom * capacitance(trim_code)
     i_path = 1.0 / (1.0 + rotators + 1j * x)
     q_path = 1j * x / (1.0 + rotators + 1j * x)
     k2, k1 = TABLE[phase_code]
-    return GAIN * cmath.exp(1j * math.radians(amplifier_deg)) * (k2 * i_path + k1 * q_path) / 15.0
+    return GAIN * cmath.exp(1j * math.radians(path_deg)) * (k2 * i_path + k1 * q_path) / 15.0
 
 
-def die(omega_rc_nom, trim_code=8, amplifier_deg=180.0, recorded_trim=None, rotators=1):
+def die(omega_rc_nom, trim_code=8, path_deg=CIRCUIT_PHASE_DEG, recorded_trim=None, rotators=1):
     records = []
     for code in (0, 8):
-        h = response(omega_rc_nom, code, trim_code, amplifier_deg, rotators)
+        h = response(omega_rc_nom, code, trim_code, path_deg, rotators)
         applied = trim_code if recorded_trim is None else recorded_trim
         records.append(Record(code, applied, abs(h), math.degrees(cmath.phase(h))))
     return records
@@ -122,18 +128,18 @@ def test_record_order_and_wrap():
 
 
 def test_difference_near_minus_270_accepted():
-    # The inverting amplifier puts code 0 near +154 deg and code 8 near -116 deg
-    records = die(omega_rc_for(3))
+    # A path of 180 deg puts code 0 near +154 deg and code 8 near -116 deg
+    records = die(omega_rc_for(3), path_deg=180.0)
     code_0 = next(r for r in records if r.phase_code == 0)
     code_8 = next(r for r in records if r.phase_code == 8)
     raw = code_8.phase_deg - code_0.phase_deg
     print(f"wrap: raw phase difference {raw:.1f} deg")
     assert -280.0 < raw < -260.0
-    assert pick_code([code_0, code_8]) == 3
+    assert pick_code([code_0, code_8], phase_offset_deg=180.0) == 3
 
     unwrapped = Record(8, 8, code_8.amplitude, code_8.phase_deg + 360.0)
     assert 80.0 < unwrapped.phase_deg - code_0.phase_deg < 100.0
-    assert pick_code([code_0, unwrapped]) == 3
+    assert pick_code([code_0, unwrapped], phase_offset_deg=180.0) == 3
 
 
 def test_common_scale_is_harmless():
@@ -245,23 +251,24 @@ def test_code_0_read_3db_high():
         print(f"refused: code 0 read 3 dB high on the code {position} die, {caught.value}")
 
 
-def test_3db_caught_when_offset_matches_amplifier():
-    # The amplifier phase must be known to the check, as phase_offset_deg
-    records = scaled(die(omega_rc_for(15), amplifier_deg=175.0), 8, DB3)
+def test_3db_caught_when_offset_matches_path():
+    # The path's phase must be known to the check, as phase_offset_deg
+    lagging = CIRCUIT_PHASE_DEG - 5.0
+    records = scaled(die(omega_rc_for(15), path_deg=lagging), 8, DB3)
     with pytest.raises(TrimError, match="predicts"):
-        pick_code(records, phase_offset_deg=175.0)
-    assert pick_code(die(omega_rc_for(15), amplifier_deg=175.0)) == 15
-    print("phase check: 3 dB garble caught with phase_offset_deg at the amplifier's 175 deg")
+        pick_code(records, phase_offset_deg=lagging)
+    assert pick_code(die(omega_rc_for(15), path_deg=lagging)) == 15
+    print(f"phase check: 3 dB garble caught with phase_offset_deg at the path's {lagging:.1f} deg")
 
 
 def test_phase_check_tolerance():
-    records = die(omega_rc_for(8), amplifier_deg=185.5)
+    records = die(omega_rc_for(8), path_deg=CIRCUIT_PHASE_DEG + 5.5)
     assert pick_code(records) == 8
     with pytest.raises(TrimError, match="predicts"):
-        pick_code(die(omega_rc_for(8), amplifier_deg=186.5))
+        pick_code(die(omega_rc_for(8), path_deg=CIRCUIT_PHASE_DEG + 6.5))
     with pytest.raises(TrimError, match="predicts"):
-        pick_code(die(omega_rc_for(8), amplifier_deg=173.5))
-    assert pick_code(die(omega_rc_for(8), amplifier_deg=190.0), phase_offset_deg=190.0, tol_deg=1.0) == 8
+        pick_code(die(omega_rc_for(8), path_deg=CIRCUIT_PHASE_DEG - 6.5))
+    assert pick_code(die(omega_rc_for(8), path_deg=190.0), phase_offset_deg=190.0, tol_deg=1.0) == 8
     print("phase check: 5.5 deg accepted, 6.5 deg refused on either side, keywords honoured")
 
 
@@ -277,18 +284,62 @@ def test_two_rotators_on_one_network():
     print("two rotators: every die picked with their lowpass, refused with one rotator's")
 
 
+# Records of the extracted circuit
+def extracted_records():
+    """{die: (rotators, expected code, records)} from tests/cases/trim_records_tt.txt."""
+    assert RECORDS.is_file(), f"{RECORDS} is missing"
+    records, expected = {}, {}
+    for number, line in enumerate(RECORDS.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if fields[0] == "record" and len(fields) == 6:
+            records.setdefault(fields[1], []).append(
+                Record(int(fields[2]), int(fields[3]), float(fields[4]), float(fields[5])))
+        elif fields[0] == "expect" and len(fields) == 4:
+            expected[fields[1]] = (int(fields[2]), int(fields[3]))
+        else:
+            raise AssertionError(f"{RECORDS.name} line {number} is not understood: {line!r}")
+    assert sorted(records) == sorted(expected) == ["dual", "single"], f"dice {sorted(records)}, {sorted(expected)}"
+    return {name: (*expected[name], records[name]) for name in records}
+
+
+def test_extracted_records_with_defaults():
+    # The procedure as the datasheet gives it: only the records, and rotators for two rotators
+    for name, (rotators, code, records) in extracted_records().items():
+        position = trim_position(records, rotators=rotators)
+        assert pick_code(records, rotators=rotators) == code
+        print(f"extracted {name} die at tt: position {position:.2f}, code {code} with the defaults")
+
+
+def test_extracted_records_3db_high():
+    rotators, _, records = extracted_records()["single"]
+    for code in (0, 8):
+        with pytest.raises(TrimError, match="predicts") as caught:
+            pick_code(scaled(records, code, DB3), rotators=rotators)
+        print(f"refused: extracted single die at tt, code {code} read 3 dB high, {caught.value}")
+    rotators, _, records = extracted_records()["dual"]
+    with pytest.raises(TrimError, match="predicts") as caught:
+        pick_code(scaled(records, 8, DB3), rotators=rotators)
+    print(f"refused: extracted dual die at tt, code 8 read 3 dB high, {caught.value}")
+
+
 # Source impedance
 # Schematic run at tt, 27 C, 1.8 V, trim code 8: the whole rotator's .ac at 2 MHz, source 500 and 50 Ohm a side
 SCHEMATIC_1K = [Record(0, 8, 2.130612, -56.911), Record(8, 8, 2.262317, 33.330)]
 SCHEMATIC_100 = [Record(0, 8, 2.923117, -40.996), Record(8, 8, 3.128380, 49.017)]
-BENCH_PHASE_DEG = -29.9
+
+# Closed-loop lag of the circuit at 2 MHz: its -29.9 deg less the 1 kOhm source's -18.4 deg against the
+# network's input at tt
+LOOP_LAG_DEG = -11.5
 
 
-def network_die(omega_rc_nom, source_ohm, amplifier_deg=180.0, rotators=1, r_ohm=1510.0):
+def network_die(omega_rc_nom, source_ohm, lag_deg=LOOP_LAG_DEG, rotators=1, r_ohm=1510.0):
     """Records of a die whose half network is solved node by node behind source_ohm/2.
 
     Half the shunt 2R and the DACs' rotators/R load q, the DACs load i, and the seven highpass units
-    whose bits are off at trim code 8 hang from the input to vss.
+    whose bits are off at trim code 8 hang from the input to vss. The amplifier passes the nodes
+    without inverting, with lag_deg of closed-loop lag.
     """
     x = omega_rc_nom * capacitance(8)
     g, c, off = 1.0 / r_ohm, x / r_ohm, omega_rc_nom * 7 * 0.045 / r_ohm
@@ -302,7 +353,7 @@ def network_die(omega_rc_nom, source_ohm, amplifier_deg=180.0, rotators=1, r_ohm
     _, i_node, q_node = np.linalg.solve(matrix, np.array([source, 0.0, 0.0]))
     records = []
     for code, node in ((0, i_node), (8, q_node)):
-        h = GAIN * cmath.exp(1j * math.radians(amplifier_deg)) * node
+        h = GAIN * cmath.exp(1j * math.radians(lag_deg)) * node
         records.append(Record(code, 8, abs(h), math.degrees(cmath.phase(h))))
     return records
 
@@ -314,13 +365,13 @@ def bench_offset(records, rotators=1):
 
 
 def test_schematic_records_at_100_ohm():
-    assert pick_code(SCHEMATIC_1K, phase_offset_deg=BENCH_PHASE_DEG) == 6
-    assert pick_code(SCHEMATIC_1K, phase_offset_deg=BENCH_PHASE_DEG, source_ohm=1000.0) == 6
-    assert pick_code(SCHEMATIC_100, phase_offset_deg=BENCH_PHASE_DEG, source_ohm=100.0) == 6
+    assert pick_code(SCHEMATIC_1K) == 6
+    assert pick_code(SCHEMATIC_1K, source_ohm=1000.0) == 6
+    assert pick_code(SCHEMATIC_100, source_ohm=100.0) == 6
     with pytest.raises(TrimError, match="predicts"):
-        pick_code(SCHEMATIC_100, phase_offset_deg=BENCH_PHASE_DEG)
+        pick_code(SCHEMATIC_100)
     with pytest.raises(TrimError, match="predicts"):
-        pick_code(SCHEMATIC_1K, phase_offset_deg=BENCH_PHASE_DEG, source_ohm=100.0)
+        pick_code(SCHEMATIC_1K, source_ohm=100.0)
     print("source: schematic records at 100 Ohm accepted with 100 Ohm and refused with 1 kOhm, and the reverse")
 
 
@@ -405,10 +456,10 @@ def test_miss_code_8_read_1db_high():
         pick_code(records)
 
 
-@pytest.mark.xfail(strict=True, reason="5 deg of amplifier lag left out of phase_offset_deg eats the 7.4 deg "
+@pytest.mark.xfail(strict=True, reason="5 deg of path lag left out of phase_offset_deg eats the 7.4 deg "
                    "the 3 dB error gives at the code 15 end")
 def test_miss_code_8_3db_with_unmodelled_lag():
-    records = scaled(die(omega_rc_for(15), amplifier_deg=175.0), 8, DB3)
+    records = scaled(die(omega_rc_for(15), path_deg=CIRCUIT_PHASE_DEG - 5.0), 8, DB3)
     with pytest.raises(TrimError):
         pick_code(records)
 
@@ -420,6 +471,14 @@ def test_miss_code_8_3db_at_100_ohm():
     tester = scaled(network_die(omega_rc_for(12), 100.0), 8, DB3)
     with pytest.raises(TrimError):
         pick_code(tester, phase_offset_deg=bench_offset(bench), source_ohm=100.0)
+
+
+@pytest.mark.xfail(strict=True, reason="with two rotators the I lowpass is 1/(3 + j r), so the 3 dB error on the "
+                   "code 0 record moves the code 0 phase check by 4.8 deg at tt, inside the 6 deg tolerance")
+def test_miss_dual_code_0_3db_high():
+    rotators, _, records = extracted_records()["dual"]
+    with pytest.raises(TrimError):
+        pick_code(scaled(records, 0, DB3), rotators=rotators)
 
 
 def test_listed_misses_file():
