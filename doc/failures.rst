@@ -849,7 +849,8 @@ minutes, so the four-antenna loop and start-up rows followed them to their recor
 The third (7a64757) read 205.7 CPU minutes, still 5.7 over the budget, which stands in signoff/pending.
 Between the runs the same benches moved by up to a fifth with the load on the machine (the
 four-antenna noise bench summed 25.2 and 31.5 minutes), so a figure this close to the budget is not
-settled by one run.
+settled by one run. The next clean-clone run (5b8d6ef), with the same circuit and benches, read 161.8
+CPU minutes, with the four-antenna noise bench at 18.7 minutes.
 
 Trim procedure refused every die with its defaults
 --------------------------------------------------

@@ -32,7 +32,8 @@ met while designing are in doc/failures.rst.
 ## Results
 
 The tables are build/signoff/NAME/spec/table.md of the eight sign-off runs in the clean-clone run of
-`.ci/run` on commit 7a64757. In every bench of the whole rotator the quadrature network, both DACs,
+`.ci/run` on commit 5b8d6ef, row for row the same figures as the run on 7a64757, whose circuit it
+keeps. In every bench of the whole rotator the quadrature network, both DACs,
 the amplifier, the vcm block and the bias are the netlists that Magic extracted from their layouts
 (devices and wiring capacitance, no wiring resistance) with the parallel fingers of each transistor
 merged, and with estimated wire loads on the nets between the blocks, in ngspice with the sky130A
@@ -237,54 +238,58 @@ and OpenSTA, GNU make, Python 3 with numpy, gdstk, pytest and matplotlib, and th
 
 ## CPU time
 
-The whole of `.ci/run` in the clean-clone run of 7a64757 used 12,024 s of user and 317 s of
-system time, 205.7 CPU minutes, and took 43.5 minutes on 8 cores (`/usr/bin/time -v bash
-.ci/run` with HOME unset, nothing else simulating on the machine). That is 5.7 minutes over the budget
-of 200 CPU minutes, and the miss stands in signoff/pending (cpu_budget). Two configurations ran side
-by side, each on three cores. On a machine of two cores, where the run keeps two simulations going, it
-would take about half its CPU time, 103 minutes, within CI's 120.
+The whole of `.ci/run` in the clean-clone run of 5b8d6ef used 9,326 s of user and 385 s of system
+time, 161.8 CPU minutes, and took 35.5 minutes on 8 cores (`/usr/bin/time -v bash .ci/run` with HOME
+unset, nothing else simulating on the machine). That is within the budget of 200 CPU minutes. Two
+configurations ran side by side, each on three cores. On a machine of two cores, where the run keeps
+two simulations going, it would take about half its CPU time, 81 minutes, within CI's 120.
 
-The table gives where the time went in that run: for each bench, the time from the first to the last
-file of each of its run folders, summed over its corners or samples. With six simulations on eight
-cores each run had a core to itself, so these sums stand close to CPU time. They add up to
-190 minutes; the rest is the build, the unit tests, the extractions, DRC and LVS, and the
-faults.
+The run before it, on 7a64757, used 205.7 CPU minutes with the same circuit and the same benches. The
+same benches took between 41 % less and 5 % more time in the later run (the four-antenna noise bench
+18.7 minutes against 31.5, its main bench 10.6 against 10.1), so the machine and its load, not the
+project, set that difference. One run cannot show that the budget holds on a slower machine, so
+cpu_budget stays in signoff/pending with both figures.
+
+The table gives where the time went in the run of 5b8d6ef: for each bench, the time from the first to
+the last file of each of its run folders, summed over its corners or samples. With six simulations on
+eight cores each run had a core to itself, so these sums stand close to CPU time. They add up to 147
+minutes; the rest is the build, the unit tests, the extractions, DRC and LVS, and the faults.
 
 | Configuration | Bench | Runs | Minutes, summed over its runs |
 |---|---|---|---|
-| bilrot | phase | 40 samples | 31.9 |
-| bilrot | hd3 | 5 corners | 31.8 |
-| bilrot_dual | noise | 5 corners | 31.5 |
-| bilrot | main | 5 corners | 12.0 |
-| bilrot_dual | phase | 2 corners | 11.9 |
-| bilrot_dual | main | 1 corners | 10.1 |
-| bilrot | phase | 5 corners | 7.2 |
-| bilrot | main_full | 1 corners | 7.0 |
-| bilrot | startup | 5 corners | 5.5 |
-| bilrot | noise | 5 corners | 4.0 |
-| bilrot_dac | dac_alone | 40 samples | 3.8 |
-| bilrot_ota | stability | 5 corners | 3.5 |
+| bilrot | hd3 | 5 corners | 27.1 |
+| bilrot | phase | 40 samples | 22.6 |
+| bilrot_dual | noise | 5 corners | 18.7 |
+| bilrot_dual | main | 1 corners | 10.6 |
+| bilrot_dual | phase | 2 corners | 10.0 |
+| bilrot | main | 5 corners | 9.5 |
+| bilrot | phase | 5 corners | 6.7 |
+| bilrot | main_full | 1 corners | 5.8 |
+| bilrot | startup | 5 corners | 4.2 |
+| bilrot | noise | 5 corners | 4.1 |
 | bilrot_dual | flow | 1 corners | 2.9 |
-| bilrot | offset | 40 samples | 2.3 |
+| bilrot_dac | dac_alone | 40 samples | 2.9 |
 | bilrot_dual | startup | 2 corners | 2.3 |
-| bilrot | flow | 1 corners | 2.2 |
-| bilrot | stability | 5 corners | 2.1 |
-| bilrot_crossed | stability | 3 corners | 1.9 |
-| bilrot | vcm | 5 corners | 1.5 |
-| bilrot | vcm_loop | 5 corners | 1.4 |
-| bilrot_crossed | vcm_loop | 3 corners | 1.3 |
-| bilrot_crossed | vcm | 3 corners | 1.2 |
-| bilrot | headroom | 5 corners | 1.2 |
-| bilrot | cmfb | 5 corners | 1.1 |
-| bilrot_vcm | vcm_error | 40 samples | 1.0 |
-| bilrot_crossed | headroom | 3 corners | 1.0 |
-| bilrot_dual | vcm_loop | 1 corners | 0.8 |
-| bilrot | model | 1 corners | 0.8 |
-| bilrot_dac | dac_alone | 5 corners | 0.7 |
-| bilrot_crossed | cmfb | 3 corners | 0.7 |
-| bilrot_dual | stability | 1 corners | 0.6 |
+| bilrot | offset | 40 samples | 2.1 |
+| bilrot_ota | stability | 5 corners | 2.0 |
+| bilrot | flow | 1 corners | 1.9 |
+| bilrot | stability | 5 corners | 1.4 |
+| bilrot | vcm | 5 corners | 1.2 |
+| bilrot_crossed | stability | 3 corners | 1.0 |
+| bilrot_crossed | vcm | 3 corners | 1.0 |
+| bilrot | headroom | 5 corners | 1.0 |
+| bilrot | vcm_loop | 5 corners | 0.9 |
+| bilrot_crossed | vcm_loop | 3 corners | 0.8 |
+| bilrot_crossed | headroom | 3 corners | 0.7 |
+| bilrot_vcm | vcm_error | 40 samples | 0.7 |
+| bilrot_dual | vcm_loop | 1 corners | 0.6 |
+| bilrot | cmfb | 5 corners | 0.6 |
+| bilrot_dual | logic | 1 corners | 0.6 |
+| bilrot_dac | dac_alone | 5 corners | 0.6 |
+| bilrot | model | 1 corners | 0.5 |
 | bilrot_dual | current | 1 corners | 0.5 |
-| bilrot_dual | logic | 1 corners | 0.5 |
+| bilrot_crossed | cmfb | 3 corners | 0.4 |
+| bilrot_dual | stability | 1 corners | 0.4 |
 
 The four-antenna rows of R30 to R33 (the second held code, which doubles the four-antenna phase
 bench, and the loops and start-up of two rotators) and the matching rows of R36 came in with these
