@@ -245,7 +245,7 @@ configurations ran side by side, each on three cores. On a machine of two cores,
 two simulations going, it would take about half its CPU time, 81 minutes, within CI's 120.
 
 The run before it, on 7a64757, used 205.7 CPU minutes with the same circuit and the same benches. The
-same benches took between 41 % less and 5 % more time in the later run (the four-antenna noise bench
+benches of more than a minute took between 41 % less and 5 % more time in the later run (the four-antenna noise bench
 18.7 minutes against 31.5, its main bench 10.6 against 10.1), so the machine and its load, not the
 project, set that difference. One run cannot show that the budget holds on a slower machine, so
 cpu_budget stays in signoff/pending with both figures.
